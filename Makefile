@@ -1,0 +1,53 @@
+# ILOBURSTSAR build and test
+
+PDK_ROOT ?= /opt/pdk
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL := rtl/sar_control.sv
+COSIM := build/cosim/sar_control_cosim.so
+GATES := build/logic/sar_control.sp
+
+.PHONY: all cosim gates unit-tests review-checks test convert clean
+
+all: cosim gates
+
+cosim: $(COSIM)
+gates: $(GATES)
+
+# Build the d_cosim library
+# vlnggen names its output after the first argument that ends in .v, so the wrapper is linked under that name.
+$(COSIM): rtl/sar_control_cosim.sv $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	ln -s ../../rtl/sar_control_cosim.sv build/cosim/sar_control_cosim.v
+	cd build/cosim && ngspice vlnggen sar_control_cosim.v ../../$(RTL) > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	test -s $@ || { tail -20 build/cosim/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
+
+# Synthesise the logic onto kit cells
+build/logic/sar_control_gates.v: $(RTL) flow/synth.tcl
+	mkdir -p build/logic
+	LIBERTY=$(LIBERTY) TMPDIR=/tmp yosys -q -l build/logic/synth.log -c flow/synth.tcl > /dev/null
+
+$(GATES): build/logic/sar_control_gates.v scripts/gates_to_spice.tcl
+	tclsh scripts/gates_to_spice.tcl $< $(KIT_CELLS) sar_control $@
+
+unit-tests:
+	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+# Run every sign-off configuration, whole, then the review's own checks on its logs
+test: all unit-tests
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	$(MAKE) review-checks
+
+# Check that the DAC and the converter reach their operating points with no transient fallback
+review-checks: all
+	signoff sim signoff/iloburstsar.toml cdac_op --corner tt
+	python3 scripts/op_check.py build/signoff/iloburstsar.sim.cdac_op/spec/cdac_op/tt/run.log \
+		build/signoff/iloburstsar/spec/convert/tt/run.log
+
+# Convert the default inputs at typical and print the codes
+convert: all
+	signoff sim signoff/iloburstsar.toml convert --corner tt
+
+clean:
+	rm -rf build

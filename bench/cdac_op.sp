@@ -1,0 +1,155 @@
+* DAC operating point and bridge reset
+
+.include ../spice/sample_switch.sp
+.include ../spice/plate_driver.sp
+.include ../spice/cdac.sp
+
+* Feed the supplies
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* Feed the references and vcm
+Vrefp vrefp_pin 0 {vrefp}
+Rrefp vrefp_pin vrefp 50
+Vrefn vrefn_pin 0 {vrefn}
+Rrefn vrefn_pin vrefn 50
+Vcm vcm_pin 0 {vcmref}
+Rcm vcm_pin vcm 100
+
+* Decouple vrefp
+XCDvrefp1 vrefp vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25 $ ten 25 x 25 um units keep 11 pF at cap low
+XCDvrefp2 vrefp vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCDvrefp3 vrefp vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCDvrefp4 vrefp vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCDvrefp5 vrefp vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCDvrefp6 vrefp vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCDvrefp7 vrefp vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCDvrefp8 vrefp vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCDvrefp9 vrefp vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCDvrefp10 vrefp vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+
+* Decouple vrefn
+XCDvrefn1 vrefn vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCDvrefn2 vrefn vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCDvrefn3 vrefn vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCDvrefn4 vrefn vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCDvrefn5 vrefn vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCDvrefn6 vrefn vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCDvrefn7 vrefn vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCDvrefn8 vrefn vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCDvrefn9 vrefn vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCDvrefn10 vrefn vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+
+* Decouple vcm in place of its buffer
+XCDvcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCDvcm2 vcm vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCDvcm3 vcm vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCDvcm4 vcm vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCDvcm5 vcm vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCDvcm6 vcm vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCDvcm7 vcm vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCDvcm8 vcm vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCDvcm9 vcm vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCDvcm10 vcm vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+* Hold mid-scale, then move to near full scale before the next track phase
+Vinp vinp_pin 0 PWL(0 {vcmref} 30n {vcmref} 31n {vcmref+0.57})
+Vinn vinn_pin 0 PWL(0 {vcmref} 30n {vcmref} 31n {vcmref-0.57})
+Rinp vinp_pin vinp 100
+Rinn vinn_pin vinn 100
+
+* Keep sample high for the operating point, hold, then track for 281 ns
+Vsample sample_in 0 PWL(0 {vdd} 10n {vdd} 10.2n 0 62.3n 0 62.5n {vdd} 343.3n {vdd} 343.5n 0)
+XBS sample_in vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
+
+* Sample both sides
+XSWP vinp top_p bridge_p vcm sample vdd vss sample_switch
+XSWN vinn top_n bridge_n vcm sample vdd vss sample_switch
+
+* Load the top plates with the comparator input
+CWCP top_p vss 15f $ wire load, comparator input estimate
+CWCN top_n vss 15f $ wire load, comparator input estimate
+
+* Place the array
+XDAC top_p top_n bridge_p bridge_n bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vss cdac
+
+* Hold every plate at Vcm
+Vctl ctl_low 0 0
+* Buffer the bit controls
+XBU8 ctl_low vss vss vdd vdd up8 sky130_fd_sc_hd__buf_2
+XBD8 ctl_low vss vss vdd vdd dn8 sky130_fd_sc_hd__buf_2
+XBU7 ctl_low vss vss vdd vdd up7 sky130_fd_sc_hd__buf_2
+XBD7 ctl_low vss vss vdd vdd dn7 sky130_fd_sc_hd__buf_2
+XBU6 ctl_low vss vss vdd vdd up6 sky130_fd_sc_hd__buf_2
+XBD6 ctl_low vss vss vdd vdd dn6 sky130_fd_sc_hd__buf_2
+XBU5 ctl_low vss vss vdd vdd up5 sky130_fd_sc_hd__buf_2
+XBD5 ctl_low vss vss vdd vdd dn5 sky130_fd_sc_hd__buf_2
+XBU4 ctl_low vss vss vdd vdd up4 sky130_fd_sc_hd__buf_2
+XBD4 ctl_low vss vss vdd vdd dn4 sky130_fd_sc_hd__buf_2
+XBU3 ctl_low vss vss vdd vdd up3 sky130_fd_sc_hd__buf_2
+XBD3 ctl_low vss vss vdd vdd dn3 sky130_fd_sc_hd__buf_2
+XBU2 ctl_low vss vss vdd vdd up2 sky130_fd_sc_hd__buf_2
+XBD2 ctl_low vss vss vdd vdd dn2 sky130_fd_sc_hd__buf_2
+XBU1 ctl_low vss vss vdd vdd up1 sky130_fd_sc_hd__buf_2
+XBD1 ctl_low vss vss vdd vdd dn1 sky130_fd_sc_hd__buf_2
+XBU0 ctl_low vss vss vdd vdd up0 sky130_fd_sc_hd__buf_2
+XBD0 ctl_low vss vss vdd vdd dn0 sky130_fd_sc_hd__buf_2
+
+* Drive the p-side plates
+XDP8 bp8 up8 dn8 vrefp vcm vrefn vdd vss plate_driver size=16
+XDP7 bp7 up7 dn7 vrefp vcm vrefn vdd vss plate_driver size=8
+XDP6 bp6 up6 dn6 vrefp vcm vrefn vdd vss plate_driver size=4
+XDP5 bp5 up5 dn5 vrefp vcm vrefn vdd vss plate_driver size=2
+XDP4 bp4 up4 dn4 vrefp vcm vrefn vdd vss plate_driver size=1
+XDP3 bp3 up3 dn3 vrefp vcm vrefn vdd vss plate_driver size=8
+XDP2 bp2 up2 dn2 vrefp vcm vrefn vdd vss plate_driver size=4
+XDP1 bp1 up1 dn1 vrefp vcm vrefn vdd vss plate_driver size=2
+XDP0 bp0 up0 dn0 vrefp vcm vrefn vdd vss plate_driver size=1
+
+* Drive the n-side plates, with up and dn swapped
+XDN8 bn8 dn8 up8 vrefp vcm vrefn vdd vss plate_driver size=16
+XDN7 bn7 dn7 up7 vrefp vcm vrefn vdd vss plate_driver size=8
+XDN6 bn6 dn6 up6 vrefp vcm vrefn vdd vss plate_driver size=4
+XDN5 bn5 dn5 up5 vrefp vcm vrefn vdd vss plate_driver size=2
+XDN4 bn4 dn4 up4 vrefp vcm vrefn vdd vss plate_driver size=1
+XDN3 bn3 dn3 up3 vrefp vcm vrefn vdd vss plate_driver size=8
+XDN2 bn2 dn2 up2 vrefp vcm vrefn vdd vss plate_driver size=4
+XDN1 bn1 dn1 up1 vrefp vcm vrefn vdd vss plate_driver size=2
+XDN0 bn0 dn0 up0 vrefp vcm vrefn vdd vss plate_driver size=1
+
+.control
+save v(bridge_p) v(bridge_n) v(top_p) v(top_n) v(vcm) v(vinp) v(vinn)
+
+* Solve the operating point
+echo "cdac_op: operating point"
+op
+let bridge_p_v = v(bridge_p)
+let bridge_n_v = v(bridge_n)
+let top_p_v = v(top_p)
+let top_n_v = v(top_n)
+let vcm_v = v(vcm)
+print bridge_p_v bridge_n_v top_p_v top_n_v vcm_v
+
+* Run one hold and one track phase
+echo "cdac_op: hold and track"
+tran 0.1n 350n
+let dev_p = abs(v(bridge_p)-v(vcm))
+let dev_n = abs(v(bridge_n)-v(vcm))
+let track_diff = (v(top_p)-v(top_n))-(v(vinp)-v(vinn))
+meas tran err_p find dev_p at=343.3n
+meas tran err_n find dev_n at=343.3n
+meas tran kick_p max dev_p from=62n to=343.3n
+meas tran kick_n max dev_n from=62n to=343.3n
+meas tran track_end find track_diff at=343.3n
+let bridge_error_mv = 1000*err_p
+if err_n > err_p
+  let bridge_error_mv = 1000*err_n
+end
+let bridge_kick_mv = 1000*kick_p
+if kick_n > kick_p
+  let bridge_kick_mv = 1000*kick_n
+end
+let track_error_mv = 1000*abs(track_end)
+print bridge_error_mv bridge_kick_mv track_error_mv
+.endc
+
+.end

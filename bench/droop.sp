@@ -1,0 +1,76 @@
+Vcm droop over full-scale conversions
+
+.include sar_logic_cosim.sp
+.include converter_rig.sp
+
+* Inputs at the centres of codes 1015 and 8, alternating
+.param lsb=2.23m
+.param vin_high={(1015+0.5-512)*lsb}
+.param vin_low={(8+0.5-512)*lsb}
+
+* Clock, power-down release and input
+* Conversion 0 wakes the Vcm buffer and is not judged. Each input is set 50 ns after the previous hold.
+Vclk clk_source 0 PULSE(0 {vdd} 0 0.3n 0.3n 30.95n 62.5n)
+Vpd pd_source 0 PWL(0 {vdd} 50n {vdd} 50.5n 0)
+
+Vin_p vin_p_source 0 PWL(0 {vcmref+vin_high/2}
++ 1331n {vcmref+vin_high/2} 1341n {vcmref+vin_low/2}
++ 2331n {vcmref+vin_low/2} 2341n {vcmref+vin_high/2}
++ 3331n {vcmref+vin_high/2} 3341n {vcmref+vin_low/2}
++ )
+Vin_n vin_n_source 0 PWL(0 {vcmref-vin_high/2}
++ 1331n {vcmref-vin_high/2} 1341n {vcmref-vin_low/2}
++ 2331n {vcmref-vin_low/2} 2341n {vcmref-vin_high/2}
++ 3331n {vcmref-vin_high/2} 3341n {vcmref-vin_low/2}
++ )
+
+.control
+save v(vcm) v(vcm_ref) v(strobe) v(sample) v(vdd)
+tran 0.5n 4.96u 0 2n
+
+* Settled Vcm before each hold, then its distance in every strobe window
+* The settled value is averaged over 20 ns that end 5 ns before the hold, because the sample edge itself
+* kicks vcm. Each window runs on to the strobe's falling edge, where the decision is registered, so it
+* covers the comparator's decision with room to spare.
+let stroben = v(strobe)/v(vdd)
+let samplen = v(sample)/v(vdd)
+let worst = 0
+let worst_gap = 0
+let conversion = 1
+repeat 4
+  let hold = conversion + 1
+  meas tran hold_time when samplen=0.5 fall=$&hold
+  let quiet_from = hold_time - 25n
+  let quiet_to = hold_time - 5n
+  meas tran settled avg v(vcm) from=quiet_from to=quiet_to
+  meas tran reference find v(vcm_ref) at=hold_time
+  if abs(settled - reference) > abs(worst_gap)
+    let worst_gap = settled - reference
+  end
+  let strobe_index = conversion*10 + 1
+  repeat 10
+    meas tran window_start when stroben=0.5 rise=$&strobe_index
+    meas tran window_end when stroben=0.5 fall=$&strobe_index
+    meas tran window_high max v(vcm) from=window_start to=window_end
+    meas tran window_low min v(vcm) from=window_start to=window_end
+    if abs(window_high - settled) > worst
+      let worst = abs(window_high - settled)
+    end
+    if abs(window_low - settled) > worst
+      let worst = abs(window_low - settled)
+    end
+    let strobe_index = strobe_index + 1
+  end
+  let conversion = conversion + 1
+end
+let worst_mv = worst*1000
+let worst_gap_mv = worst_gap*1000
+echo "droop_vcm_gap_mv = $&worst_gap_mv"
+
+* A buffer that never settled could show little droop, so the figure needs Vcm at its reference.
+if abs(worst_gap_mv) < 10
+  echo "vcm_droop_mv = $&worst_mv"
+else
+  echo "note: vcm is $&worst_gap_mv mV from vcm_ref at a hold, so vcm_droop_mv has no value"
+end
+.endc

@@ -1,0 +1,38 @@
+Power-down current with the synthesised logic
+
+.include sar_logic_gates.sp
+.include converter_rig.sp
+
+* Power-down held, clock stopped low and then high, input at mid-scale
+Vclk clk_source 0 PWL(0 0 2u 0 2.001u {vdd})
+Vpd pd_source 0 {vdd}
+Vin_p vin_p_source 0 {vcmref}
+Vin_n vin_n_source 0 {vcmref}
+
+.control
+save i(vdd) i(vdd_logic) i(vrefp_source) i(vrefn_source) v(vcm)
+tran 2n 4u
+
+* Average the supply over the second half of each clock state
+meas tran idd_clock_low avg i(vdd) from=1u to=2u
+meas tran idd_clock_high avg i(vdd) from=3u to=4u
+meas tran logic_clock_low avg i(vdd_logic) from=1u to=2u
+meas tran logic_clock_high avg i(vdd_logic) from=3u to=4u
+meas tran irefp_pd avg i(vrefp_source) from=3u to=4u
+meas tran irefn_pd avg i(vrefn_source) from=3u to=4u
+let logic_low = -logic_clock_low*1e6
+let logic_high = -logic_clock_high*1e6
+let ipd_low = -idd_clock_low*1e6 + logic_low
+let ipd_high = -idd_clock_high*1e6 + logic_high
+echo "ipd_logic_clock_low_ua = $&logic_low"
+echo "ipd_logic_clock_high_ua = $&logic_high"
+let iref_pd = (abs(irefp_pd) + abs(irefn_pd))*1e6
+echo "ipd_clock_low_ua = $&ipd_low"
+echo "ipd_clock_high_ua = $&ipd_high"
+echo "iref_pd_ua = $&iref_pd"
+if ipd_low > ipd_high
+  echo "ipd_ua = $&ipd_low"
+else
+  echo "ipd_ua = $&ipd_high"
+end
+.endc

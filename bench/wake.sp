@@ -1,0 +1,69 @@
+Wake-up from power-down with Vcm discharged
+
+.include sar_logic_cosim.sp
+.include converter_rig.sp
+
+* Input at the centre of code 890, near three-quarter scale and clear of the 896 transition
+.param lsb=2.23m
+.param vin_wake={(890+0.5-512)*lsb}
+.csparam vrefp={vrefp}
+.csparam vrefn={vrefn}
+.csparam vcmref={vcmref}
+
+* Clock, power-down release and input
+* pd is high from the start, so the operating point has vcm pulled to vss.
+Vclk clk_source 0 PULSE(0 {vdd} 0 0.3n 0.3n 30.95n 62.5n)
+Vpd pd_source 0 PWL(0 {vdd} 50n {vdd} 50.5n 0)
+Vin_p vin_p_source 0 {vcmref+vin_wake/2}
+Vin_n vin_n_source 0 {vcmref-vin_wake/2}
+
+.control
+save v(valid) v(code_value) v(vdd) v(vcm) v(vcm_ref) v(strobe) v(pd_in) v(xanalog.top_p) v(xanalog.top_n)
+tran 0.5n 8u 0 2n
+
+* Release time and first code
+let validn = v(valid)/v(vdd)
+let pdn = v(pd_in)/v(vdd)
+meas tran release_time when pdn=0.5 fall=1
+meas tran first_valid when validn=0.5 rise=1
+let first_read = first_valid + 10n
+meas tran first_code find v(code_value) at=first_read
+let first_code_time = (first_valid - release_time)*1e6
+echo "first_code_time_us = $&first_code_time"
+
+* Vcm and top-plate common mode at each strobe of the first conversion
+let stroben = v(strobe)/v(vdd)
+let top_cm = (v(xanalog.top_p) + v(xanalog.top_n))/2
+let index = 1
+repeat 10
+  meas tran strobe_time when stroben=0.5 rise=$&index
+  meas tran vcm_at find v(vcm) at=strobe_time
+  meas tran top_cm_at find top_cm at=strobe_time
+  let vcm_mv = vcm_at*1000
+  let top_cm_mv = top_cm_at*1000
+  echo "wake_vcm_mv_$&index = $&vcm_mv"
+  echo "wake_top_cm_mv_$&index = $&top_cm_mv"
+  let index = index + 1
+end
+
+* Last code and the settled Vcm
+meas tran last_valid when validn=0.5 rise=8
+let last_read = last_valid + 10n
+meas tran last_code find v(code_value) at=last_read
+meas tran vcm_last find v(vcm) at=last_valid
+meas tran vcm_ref_last find v(vcm_ref) at=last_valid
+let vcm_gap_mv = (vcm_last - vcm_ref_last)*1000
+echo "wake_vcm_gap_mv = $&vcm_gap_mv"
+let first_rounded = floor(first_code + 0.5)
+let last_rounded = floor(last_code + 0.5)
+echo "wake_first_code = $&first_rounded"
+echo "wake_last_code = $&last_rounded"
+
+* A dead buffer gives equal codes too, so the figure stands only once Vcm has settled.
+let code_error = abs(first_rounded - last_rounded)
+if abs(vcm_gap_mv) < 10
+  echo "first_code_error_lsb = $&code_error"
+else
+  echo "note: vcm is $&vcm_gap_mv mV from vcm_ref at the last conversion, so first_code_error_lsb has no value"
+end
+.endc
