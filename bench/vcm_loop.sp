@@ -39,6 +39,10 @@ Xanalog vin_p vin_n vrefp vrefn vcm_ref ibias pd sample strobe
 + comp vcm vdd 0 sar_analog
 Xcomp_load comp 0 0 vdd_logic vdd_logic comp_l sky130_fd_sc_hd__buf_1
 
+* Start the operating point near the loop's own solution
+* Without it, gmin stepping at ss_cold settles the buffer with vcm near 0.78 V.
+.nodeset v(vcm)=0.9
+
 * Break the loop at the shunt gate resistor. A current i across a resistor R is a
 * series source i*R (run 1), and a current into its driven end is the shunt injection (run 2).
 Iseries xanalog.xvcm_buffer.shift xanalog.xvcm_buffer.shunt_gate dc 0 ac 1 pulse(0 50u 1u 1n 1n 10u 20u)

@@ -62,3 +62,6 @@ Vcm droop from the Vcm gate's channel charge
 
 Droop reference taken on the sample edge
    Bench droop first took the settled value of vcm at the falling edge of sample, which is itself a 0.7 mV spike from the sampling switches turning off. Every window was then judged against a low point, and ff_hot read 1.48 mV where the windows lie within 0.6 mV of the quiet level. The settled value is now the average over the 20 ns that end 5 ns before the hold.
+
+Second operating point of the Vcm buffer under the converter's load
+   With the whole converter held in its track state as load, the DC operating point of bench vcm_loop at ss_cold needed gmin stepping after dynamic gmin stepping failed, and it settled with vcm at 0.78 V, so the bench stopped with no figure. The deck now sets a nodeset of 0.9 V on vcm, and the loop then reads 78 degrees. Whether 0.78 V is a second equilibrium of the buffer or an artefact of gmin stepping is not settled. Bench wake starts every corner from power-down and reaches vcm_ref, so the converter's own start-up does not land there.
