@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work began, against the requirements alone, by working concrete failing cases through it. The table keeps each finding with the fix that the design now carries and the test or run that covers it. Where the covering run is not built yet, it says so, and the item stands in signoff/pending.
+The findings below came from working concrete failing cases through the architecture, against the requirements alone, before design work began. The table keeps each finding with the fix that the design now carries and the test or run that covers it. Where the covering run is not built yet, it says so, and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1

@@ -54,6 +54,17 @@ Each figure below comes from a schematic run of the named bench at tt (1.8 V, 27
 | Bias current, reported | none | 5.0 uA | supply |
 | Power-down current, clock stopped | at most 5 uA | 0.021 uA | powerdown |
 
+The same rows at every corner come from the `signoff run` of `make test` in a `.ci/run` on a clean clone of this design, also on the schematic (ss_cold is 1.62 V and -40 C with high resistors and capacitors, ff_hot 1.98 V and 85 C with low ones).
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| DC conversions against their fitted line (LSB) | 0.30 | 0.55 | 0.40 |
+| First conversion after wake against the settled code (LSB) | 0 | 0 | 0 |
+| Release of pd to the end of the first conversion (us) | 0.888 | 0.888 | 0.888 |
+| Vcm droop (mV) | 0.97 | 1.06 | 0.81 |
+| Phase margin of the Vcm buffer loop (deg) | 67.8 | 78.2 | 65.8 |
+| Power-down current (uA) | 0.021 | 0.0025 | 3.66 |
+
 SNDR, DNL, INL, offset and comparator noise are rows of the real-number model, which is not built yet, so they have no figure here.
 
 ## Commands
