@@ -1,16 +1,6 @@
 * Comparator noise testbench
 .include ../spice/comparator.sp
 
-* This is a .noise estimate. ngspice has no periodic noise analysis and its devices are silent in
-* transient. The held copy has strobe high and both inputs at 0.9 V. Its drains are held at the
-* mean drain level of the integration phase and its out nodes at 0 V, so the input pair is in
-* saturation and the latch is off. The output is the difference of the two drain currents, and
-* the input-referred density against inp is integrated from 1 MHz, one conversion, up to 1/(2 T),
-* the noise bandwidth of an integration over T. T runs on the strobed copy from strobe 50% until
-* the common mode of its out nodes falls to vdd - |Vtp|, where the latch pfets start to conduct.
-* Noise of the latch devices is left out. Both inputs are driven straight from sources so that
-* only the comparator's own noise is counted.
-
 .csparam vdd={vdd}
 
 * supplies
@@ -18,6 +8,12 @@ Vdd vdd 0 {vdd}
 Vlogic vdd_logic 0 {vdd}
 
 * held copy at the evaluation point
+* This is a .noise estimate, because ngspice has no periodic noise analysis and its devices are silent
+* in transient. The copy has strobe high and both inputs at 0.9 V, its drains held at the mean drain
+* level of the integration phase and its out nodes at 0 V, so the input pair is in saturation and the
+* latch is off. The difference of the two drain currents is the output. Both inputs come straight
+* from sources so that only the comparator's own noise is counted, and the latch devices' noise is
+* left out.
 Vnoise_p noise_p 0 dc 0.9 ac 1
 Vnoise_n noise_n 0 0.9
 Xhold_driver vdd_logic 0 0 vdd_logic vdd_logic hold_strobe sky130_fd_sc_hd__buf_4
@@ -33,6 +29,9 @@ Hsense_p sense_mid 0 Vsense_p 1k
 Hsense_n noise_out sense_mid Vsense_n -1k
 
 * strobed copy for the integration time
+* T runs from strobe 50% until the common mode of the out nodes falls to vdd - |Vtp|, where the latch
+* pfets start to conduct. The noise is integrated from 1 MHz, one conversion, to 1/(2 T), the noise
+* bandwidth of an integration over T.
 Vclock clock_source 0 PULSE(0 {vdd} 5n 0.2n 0.2n 31n 62.5n)
 Rclock clock_source clock 1k
 Vtime_p time_p 0 0.90011

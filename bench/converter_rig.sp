@@ -7,7 +7,7 @@
 .include ../spice/comparator.sp
 .include ../spice/vcm_buffer.sp
 .include ../spice/sar_analog.sp
-.include sar_io.sp
+.include ../spice/sar_io.sp
 
 * Supplies and references
 * Each supply has its own source, so the analog, logic, reference and bias currents can be read apart.

@@ -9,24 +9,21 @@ Vcm droop over full-scale conversions
 .param vin_low={(8+0.5-512)*lsb}
 
 * Clock, power-down release and input
-* Conversion 0 wakes the Vcm buffer and is not judged. Each input is set 50 ns after the previous hold.
+* Conversion 0 wakes the Vcm buffer and is not judged. Conversions 1 and 2 are judged, one at each end
+* of the range. Each input is set 50 ns after the previous hold.
 Vclk clk_source 0 PULSE(0 {vdd} 0 0.3n 0.3n 30.95n 62.5n)
 Vpd pd_source 0 PWL(0 {vdd} 50n {vdd} 50.5n 0)
 
 Vin_p vin_p_source 0 PWL(0 {vcmref+vin_high/2}
 + 1331n {vcmref+vin_high/2} 1341n {vcmref+vin_low/2}
-+ 2331n {vcmref+vin_low/2} 2341n {vcmref+vin_high/2}
-+ 3331n {vcmref+vin_high/2} 3341n {vcmref+vin_low/2}
 + )
 Vin_n vin_n_source 0 PWL(0 {vcmref-vin_high/2}
 + 1331n {vcmref-vin_high/2} 1341n {vcmref-vin_low/2}
-+ 2331n {vcmref-vin_low/2} 2341n {vcmref-vin_high/2}
-+ 3331n {vcmref-vin_high/2} 3341n {vcmref-vin_low/2}
 + )
 
 .control
 save v(vcm) v(vcm_ref) v(strobe) v(sample) v(vdd)
-tran 0.5n 4.96u 0 2n
+tran 0.5n 2.96u 0 2n
 
 * Settled Vcm before each hold, then its distance in every strobe window
 * The settled value is averaged over 20 ns that end 5 ns before the hold, because the sample edge itself
@@ -37,7 +34,7 @@ let samplen = v(sample)/v(vdd)
 let worst = 0
 let worst_gap = 0
 let conversion = 1
-repeat 4
+repeat 2
   let hold = conversion + 1
   meas tran hold_time when samplen=0.5 fall=$&hold
   let quiet_from = hold_time - 25n

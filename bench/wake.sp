@@ -11,15 +11,16 @@ Wake-up from power-down with Vcm discharged
 .csparam vcmref={vcmref}
 
 * Clock, power-down release and input
-* pd is high from the start, so the operating point has vcm pulled to vss.
+* pd is high from the start, so the operating point has vcm pulled to vss. Its release falls about
+* 1 ns before a clock rise, which gives the earliest first hold, 0.219 us after release.
 Vclk clk_source 0 PULSE(0 {vdd} 0 0.3n 0.3n 30.95n 62.5n)
-Vpd pd_source 0 PWL(0 {vdd} 50n {vdd} 50.5n 0)
+Vpd pd_source 0 PWL(0 {vdd} 61.35n {vdd} 61.65n 0)
 Vin_p vin_p_source 0 {vcmref+vin_wake/2}
 Vin_n vin_n_source 0 {vcmref-vin_wake/2}
 
 .control
-save v(valid) v(code_value) v(vdd) v(vcm) v(vcm_ref) v(strobe) v(pd_in) v(xanalog.top_p) v(xanalog.top_n)
-tran 0.5n 8u 0 2n
+save v(valid) v(code_value) v(vdd) v(vcm) v(vcm_ref) v(strobe) v(sample) v(pd_in) v(xanalog.top_p) v(xanalog.top_n)
+tran 0.5n 2.96u 0 2n
 
 * Release time and first code
 let validn = v(valid)/v(vdd)
@@ -46,24 +47,38 @@ repeat 10
   let index = index + 1
 end
 
+* Vcm at the first hold
+let samplen = v(sample)/v(vdd)
+meas tran first_hold when samplen=0.5 fall=1
+meas tran vcm_first_hold find v(vcm) at=first_hold
+let first_hold_us = (first_hold - release_time)*1e6
+echo "wake_first_hold_us = $&first_hold_us"
+
 * Last code and the settled Vcm
-meas tran last_valid when validn=0.5 rise=8
+meas tran last_valid when validn=0.5 rise=3
 let last_read = last_valid + 10n
 meas tran last_code find v(code_value) at=last_read
 meas tran vcm_last find v(vcm) at=last_valid
 meas tran vcm_ref_last find v(vcm_ref) at=last_valid
 let vcm_gap_mv = (vcm_last - vcm_ref_last)*1000
 echo "wake_vcm_gap_mv = $&vcm_gap_mv"
+let vcm_hold_gap_mv = (vcm_first_hold - vcm_last)*1000
+echo "wake_vcm_hold_gap_mv = $&vcm_hold_gap_mv"
 let first_rounded = floor(first_code + 0.5)
 let last_rounded = floor(last_code + 0.5)
 echo "wake_first_code = $&first_rounded"
 echo "wake_last_code = $&last_rounded"
 
-* A dead buffer gives equal codes too, so the figure stands only once Vcm has settled.
+* Judge the first code only against a settled buffer that was ready at the first hold
+* A dead buffer gives equal codes too, and so does a late one, which only lifts the top plates.
 let code_error = abs(first_rounded - last_rounded)
-if abs(vcm_gap_mv) < 10
-  echo "first_code_error_lsb = $&code_error"
-else
+if abs(vcm_gap_mv) >= 10
   echo "note: vcm is $&vcm_gap_mv mV from vcm_ref at the last conversion, so first_code_error_lsb has no value"
+else
+  if abs(vcm_hold_gap_mv) >= 50
+    echo "note: vcm is $&vcm_hold_gap_mv mV from its settled value at the first hold, so first_code_error_lsb has no value"
+  else
+    echo "first_code_error_lsb = $&code_error"
+  end
 end
 .endc

@@ -1,9 +1,6 @@
 #!/usr/bin/env tclsh
 # Gate-level Verilog to a SPICE netlist of kit cells
 
-# Yosys's own write_spice takes the pin order from Liberty and drops the supplies, so the pins are mapped
-# here by name onto each cell's .subckt line in the kit's SPICE library.
-
 proc fail {message} {
     puts stderr "gates_to_spice: $message"
     exit 1
@@ -54,6 +51,8 @@ if {[llength $argv] != 4} {
 lassign $argv verilog_path kit_path module_name out_path
 
 # Read the kit's pin orders
+# Yosys's own write_spice takes the pin order from Liberty and drops the supplies, so pins are mapped
+# by name onto each cell's .subckt line in the kit's SPICE library instead.
 set pin_order [dict create]
 foreach line [split [read_text $kit_path] "\n"] {
     if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> cell pins]} {

@@ -36,6 +36,14 @@ class LineFit(unittest.TestCase):
             # which is further from the line than the outlier's own 4 * (1 - 0.7).
             self.assertAlmostEqual(worst, 1.6, places=6)
 
+    def test_offset_is_read_in_either_sign(self):
+        print("line fit: offset of +3 and -3 LSB")
+        for shift in (3, -3):
+            pairs = [(x, round(511.5 + x + shift)) for x in (-300.5, -100.5, 99.5, 299.5)]
+            lines = line_fit.report(log(pairs))
+            self.assertIn(f"line_offset_lsb = {shift:.4f}", lines)
+            self.assertIn("line_error_max_lsb = 0.0000", lines)
+
     def test_gain_of_two_gives_no_line_error(self):
         print("line fit: gain of 2")
         pairs = [(x, int(512 + 2 * x)) for x in (-200, -50, 50, 200)]

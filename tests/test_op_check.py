@@ -23,10 +23,14 @@ class OperatingPointCheck(unittest.TestCase):
             self.assertEqual(op_check.main([self.write(folder, "run.log", CLEAN)]), 0)
 
     def test_each_fault_fails_in_either_order(self):
-        print("op check: singular matrix and transient fallback")
+        print("op check: each operating-point fault")
         with tempfile.TemporaryDirectory() as folder:
             clean = self.write(folder, "clean.log", CLEAN)
-            for text in ("Warning: singular matrix:  check node xdac.bridge_p\n", "Note: Transient op finished successfully\n"):
+            for text in ("Warning: singular matrix:  check node xdac.bridge_p\n",
+                         "Note: Transient op finished successfully\n",
+                         "Warning: gmin stepping failed\n",
+                         "Warning: source stepping failed\n",
+                         "doAnalyses: TRAN:  Timestep too small; no convergence\n"):
                 bad = self.write(folder, "bad.log", CLEAN + text)
                 self.assertEqual(op_check.main([clean, bad]), 1)
                 self.assertEqual(op_check.main([bad, clean]), 1)
