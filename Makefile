@@ -7,10 +7,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sar_control.sv
 COSIM := build/cosim/sar_control_cosim.so
 GATES := build/logic/sar_control.sp
+LAYOUT := build/layout/cdac.gds
 
-.PHONY: all cosim gates unit-tests review-checks test convert clean
+.PHONY: all cosim gates layout unit-tests review-checks test convert clean
 
-all: cosim gates
+all: cosim gates $(LAYOUT)
 
 cosim: $(COSIM)
 gates: $(GATES)
@@ -31,6 +32,15 @@ build/logic/sar_control_gates.v: $(RTL) flow/synth.tcl
 $(GATES): build/logic/sar_control_gates.v scripts/gates_to_spice.tcl
 	tclsh scripts/gates_to_spice.tcl $< $(KIT_CELLS) sar_control $@
 
+layout: $(LAYOUT)
+
+# Draw the DAC core in Magic
+$(LAYOUT): layout/cdac.tcl
+	rm -f $@ && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cdac.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	test -s $@ || { tail -20 build/layout/magic.log; echo "Magic wrote no $@"; exit 1; }
+	grep '^cdac:' build/layout/magic.log
+
 unit-tests:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
@@ -39,11 +49,12 @@ test: all unit-tests
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	$(MAKE) review-checks
 
-# Check that the DAC and the converter reach their operating points with no transient fallback
+# Check that the DAC, the converter and both Vcm loops reach their operating points with no fallback
+LOOP_LOGS := $(foreach bench,vcm_loop vcm_replica_loop,$(foreach corner,tt ss_cold ff_hot,build/signoff/iloburstsar/spec/$(bench)/$(corner)/run.log))
 review-checks: all
 	signoff sim signoff/iloburstsar.toml cdac_op --corner tt
 	python3 scripts/op_check.py build/signoff/iloburstsar.sim.cdac_op/spec/cdac_op/tt/run.log \
-		build/signoff/iloburstsar/spec/convert/tt/run.log
+		build/signoff/iloburstsar/spec/convert/tt/run.log $(LOOP_LOGS)
 
 # Convert the default inputs at typical and print the codes
 convert: all

@@ -161,35 +161,4 @@ XCD48 vss vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCD49 vss vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCD50 vss vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 
-* Top-plate wire loads
-* The bridge unit's metal3 plate sits on the top plate, so its 1 fF to substrate is added there.
-CWTP top_p vss 10f $ wire load, metal4 strap of about 125 um
-CWTN top_n vss 10f $ wire load, metal4 strap of about 125 um
-CWBTP top_p vss 1f $ wire load, bridge unit metal3 plate
-CWBTN top_n vss 1f $ wire load, bridge unit metal3 plate
-
-* Bridge-node wire loads
-CWBP bridge_p vss 3f $ wire load, metal4 strap of about 40 um
-CWBN bridge_n vss 3f $ wire load, metal4 strap of about 40 um
-
-* Bottom-plate wire loads
-* Each unit's metal3 plate costs about 1 fF to substrate (area and fringe), and the route to its driver about 4 fF.
-CWP8 bp8 vss 20f $ wire load, 16 unit plates and route
-CWP7 bp7 vss 12f $ wire load, 8 unit plates and route
-CWP6 bp6 vss 8f $ wire load, 4 unit plates and route
-CWP5 bp5 vss 6f $ wire load, 2 unit plates and route
-CWP4 bp4 vss 5f $ wire load, 1 unit plate and route
-CWP3 bp3 vss 12f $ wire load, 8 unit plates and route
-CWP2 bp2 vss 8f $ wire load, 4 unit plates and route
-CWP1 bp1 vss 6f $ wire load, 2 unit plates and route
-CWP0 bp0 vss 5f $ wire load, 1 unit plate and route
-CWN8 bn8 vss 20f $ wire load, 16 unit plates and route
-CWN7 bn7 vss 12f $ wire load, 8 unit plates and route
-CWN6 bn6 vss 8f $ wire load, 4 unit plates and route
-CWN5 bn5 vss 6f $ wire load, 2 unit plates and route
-CWN4 bn4 vss 5f $ wire load, 1 unit plate and route
-CWN3 bn3 vss 12f $ wire load, 8 unit plates and route
-CWN2 bn2 vss 8f $ wire load, 4 unit plates and route
-CWN1 bn1 vss 6f $ wire load, 2 unit plates and route
-CWN0 bn0 vss 5f $ wire load, 1 unit plate and route
 .ends cdac
