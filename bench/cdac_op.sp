@@ -57,13 +57,17 @@ Vinn vinn_pin 0 PWL(0 {vcmref} 30n {vcmref} 31n {vcmref-0.57})
 Rinp vinp_pin vinp 100
 Rinn vinn_pin vinn 100
 
+* Start in power-down, as the converter does, and release pd at 5 ns
+Vpd pd_in 0 PWL(0 {vdd} 4.9n {vdd} 5.1n 0)
+XBP pd_in vss vss vdd vdd pd sky130_fd_sc_hd__buf_1
+
 * Keep sample high for the operating point, hold, then track for 281 ns
 Vsample sample_in 0 PWL(0 {vdd} 10n {vdd} 10.2n 0 62.3n 0 62.5n {vdd} 343.3n {vdd} 343.5n 0)
 XBS sample_in vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
 
 * Sample both sides
-XSWP vinp top_p bridge_p vcm sample vdd vss sample_switch
-XSWN vinn top_n bridge_n vcm sample vdd vss sample_switch
+XSWP vinp top_p bridge_p vcm sample pd vdd vss sample_switch
+XSWN vinn top_n bridge_n vcm sample pd vdd vss sample_switch
 
 * Load the top plates with the comparator input
 CWCP top_p vss 15f $ wire load, comparator input estimate

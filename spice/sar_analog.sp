@@ -6,8 +6,8 @@
 + comp vcm vdd vss
 
 * Top-plate sampling, bridge reset
-Xsample_p vin_p top_p bridge_p vcm sample vdd vss sample_switch
-Xsample_n vin_n top_n bridge_n vcm sample vdd vss sample_switch
+Xsample_p vin_p top_p bridge_p vcm sample pd vdd vss sample_switch
+Xsample_n vin_n top_n bridge_n vcm sample pd vdd vss sample_switch
 
 * Split DAC, both sides
 Xdac top_p top_n bridge_p bridge_n bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
