@@ -41,7 +41,7 @@ Xcomp_load comp 0 0 vdd_logic vdd_logic comp_l sky130_fd_sc_hd__buf_1
 
 * Start the operating point near the loop's own solution
 * Without it, gmin stepping at ss_cold settles the buffer with vcm near 0.78 V.
-.nodeset v(vcm)=0.9
+.nodeset v(pd)=0 v(strobe)=0 v(plates_low)=0 v(vcm)=0.9 v(xanalog.xvcm_buffer.replica)=0.9
 
 * Break the loop at the shunt gate resistor. A current i across a resistor R is a
 * series source i*R (run 1), and a current into its driven end is the shunt injection (run 2).
