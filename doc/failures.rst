@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note below is a failure met while the first cut of the converter was built, with its cause and the fix that is now in the design. The figures come from schematic runs of the bench named in each note.
+Each note below is a design failure met while the converter was built, with its cause and the fix that is now in the design. The figures come from runs of the bench named in each note, on the schematic unless the note says extracted.
 
 Vcm buffer
 ----------
@@ -13,7 +13,22 @@ Low drain pole
    The phase margin was 35 to 49 degrees (bench vcm_loop) because the follower's drain was a high-impedance node with a heavy load. The drain is now loaded through about 10 kohm by a copy of the shift and shunt stack at the same DC voltage.
 
 Replica offset
-   vcm sat up to 18 mV below vcm_ref. The cause was the difference in drain-source voltage between the current sources of the follower and the replica, a replica pull-up near triode at ss_cold, and a stacked diode that ran out of headroom there. The shunt and its diode now run at matched gate-source voltages, the units are wider and longer, and the replica finger is 10% narrower than a follower finger, which cancels the remaining systematic offset of -3 to -5 mV.
+   vcm sat up to 18 mV below vcm_ref in the first cut. The cause was the difference in drain-source voltage between the current sources of the follower and the replica, a replica pull-up near triode at ss_cold, and a stacked diode that ran out of headroom there. The shunt and its diode now run at matched gate-source voltages, and the units are wider and longer. The replica is one follower finger, and its pull-up and the amplifier's matching pull-up are 5% wider than a follower's, which centres the remaining systematic offset (tt mean -0.1 mV over ten seeds, bench vcm_op).
+
+Replica offset under mismatch
+   Over ten seeds the offset still reaches 8.0 mV at tt, 8.2 mV at ss_cold and 8.8 mV at ff_hot (bench vcm_op), against the 5 mV of the row vcm_offset, which stays open. Runs of a scratch DC deck over 30 seeds at ss_cold (sigma 3.47 mV in the first cut) found that no single group dominates: four times the area of the pull-ups alone gives 2.81 mV, of the followers and replica 3.19, of the shunt and its diode 3.25, of the amplifier's mirror 3.37 and of its input pair 3.43. Four times the area of every group together gives 1.74 mV sigma and 5.6 mV worst, but it puts about 6 pF on the pmos bias line, which breaks the 0.219 us wake. Single 20/4 pull-ups gave 2.3 mV sigma over ten seeds but moved the mean from +0.5 to -9.8 mV over the corners, and stacked pull-ups and a doubled replica did no better. The larger mirror also lowered the replica loop's phase margin and was taken out. With the offset that remains, bench droop over three seeds gives at most 0.87 mV at ss_cold and ff_hot, inside the 1.2 mV row.
+
+Creeping bias line under mismatch
+   The nbias pass device, a 0.42/0.15 nfet_01v8 with its gate at vdd, passed the 0.82 V bias in weak inversion, so nbias crept after release. Over ten seeds at ss_cold the quiescent current 2.5 to 3 us after release ranged from 8.2 to 28.3 uA (bench vcm_op). The pass device and the amplifier's series switch are now nfet_01v8_lvt 2/0.15, and the current is 26.5 to 29.5 uA.
+
+Late wake source
+   The detector's sense node charged from vss through 0.12 uA after release, so the wake source fired about 155 ns late and vcm was 170 mV short at the earliest first hold, 0.219 us after release (bench vcm_op, ss_cold). sense is now held high in power-down, and the wake gate is a NAND of sense and pd_b, so the source fires at release. A clamp on the shift node keeps the detector from drawing current in power-down, which had risen to 0.32 uA at ss_cold.
+
+Replica loop ringing in start-up
+   With the wake source firing at release, vcm was still 41 mV (tt) and 50 mV (ff_hot) short at 0.219 us, because the replica loop rang with 44 to 47 degrees at 4.1 to 4.7 MHz (bench vcm_replica_loop). A replica decoupling device four times larger gives 65 to 74 degrees, and vcm is then 15.6 to 19.9 mV from its final value at the first hold over ten seeds.
+
+False DC solution from the kit's well diodes
+   With the kit's p-well to deep n-well diode on the replica node, vcm sat 13 mV low and 0.86 uA went missing at that node. A two-element deck of 1 uA into 1 Mohm with that diode reverse-biased to 1.8 V settled at 1.80 V, so the model breaks Kirchhoff's current law there. The well junctions are estimated loads drawn as kit capacitors instead (70 fF from vcm, 30 fF from the replica node to its deep n-well, 110 fF from that well to substrate).
 
 Power-down current
    The buffer drew 25 to 50 uA in power-down. The clamp of the follower gate to vss forward-biased the replica's source-tied well, and the amplifier pair stayed on between its mirror clamp and its output clamp. The gate is now tied to the replica node in power-down, and a pd_b series switch opens the pair's output.
@@ -34,7 +49,25 @@ Hold leakage of the sampling pfet
    A pfet_01v8 of L = 0.15 um leaked 5.3 LSB in 600 ns at ff, 1.62 V and 85 C, through subthreshold conduction and DIBL with only 0.15 V of reverse gate drive. L = 0.17 um brings it to 0.047 LSB (bench sampler) and raises the worst on-resistance at ss_cold from 15 to 23.7 kohm. A pfet_01v8_lvt was tried too and leaked 23.6 LSB at L = 0.35 um.
 
 Sampling switch on-resistance at ss_cold
-   The worst on-resistance at ss_cold is 23.7 kohm near 1.0 V, against the 400 ohm aim. Sizing cannot reach it, because Ron times the switch's capacitance stays roughly constant, and 400 ohm would cost about 1.3 pF on the top plate (an extrapolation from seven sized runs, not a run). The track phase still settles, since 23.7 kohm with 1.1 pF is a time constant of 26 ns against 281 ns. The distortion that it causes is open until the model runs, and a bootstrapped switch is the expected fix.
+   The transmission gate of the first cut was 23.7 kohm near 1.0 V at ss_cold, against the 400 ohm aim, and sizing could not reach it, because Ron times the switch's capacitance stays roughly constant. Its tracking lag then depended on the level, and the sampling network alone gave 36 dB SNDR near Nyquist at ss_cold. The switch is now a bootstrapped nfet_01v8_lvt with no pfet, 125 to 180 ohm at every corner (bench sampler), and bench sampler_sine gives 86 to 99 dB over the corners and crossings.
+
+Bootstrap with every control on one edge
+   The first bootstrapped switch took all its controls from the sample edge. Bench sampler_sine gave 99.4 dB at tt, but the pass device's gate was kicked to 1.88 V by the track edge, and the capacitor's bottom plate was pulled to -0.45 V because it was released before the gate had charged. The controls are now sequenced from a delay stage of about 0.3 ns, with a pulse that pulls the pass gate low while its pull-up is still on.
+
+Bottom plate released after the gate discharge
+   With the capacitor's bottom plate grounded only after the gate was discharged, the charge pfet saw 2.21 V at tt (gate at 0 V, boosted node at 2.21 V). The bottom plate is now grounded together with the gate discharge.
+
+Gate lagging the boosted node at the hold
+   With a 2 um pass device and a 3 um bottom-plate reset, the input device saw 1.94 V from gate to bottom plate at tt, because the boosted node fell faster than the gate. The pass device is 4 um, its gate follower 1 um, and the bottom plate is reset by a 1 um device first and held by a 3 um device on a delayed gate.
+
+Bottom plate below ground at the track start
+   With only a 1 um reset, the bottom plate went to -0.19 V at the start of a track. The delayed 3 um hold device keeps it at ground while the gate charges.
+
+Hold injection of the bootstrapped switch into vcm
+   With a 6 um bootstrapped switch, bench droop missed its row at tt with 1.59 mV in the first window of a conversion. At the hold each switch dumped about 12 fC of channel charge onto its top plate, the array passed it to the bottom plates, which the Vcm gates hold, so vcm fell by 0.7 mV and was still 0.35 mV low at the first strobe, where the comparator's kickback adds its own dip. The transmission gate of the first cut had cancelled much of this between its two halves. A 3 um switch (270 to 380 ohm, 2.5 fF on the top plate) halves the charge, and droop gives 0.62 mV at tt, 0.69 mV at ss_cold and 0.71 mV at ff_hot, with sampler_sine still at 91 to 95 dB. A 2 um switch gave 1.02 mV at tt, in the first window of the low-input conversion, and was not kept.
+
+Oxide peaks at the fast corner
+   At every track start the pass gate's edge dips the discharged gate by a few millivolts through the discharge cascode, and the boosted node sits at vdd meanwhile, so the charge and pass devices see slightly more than vdd for tens of picoseconds: 1.988 V at ff_hot and 1.9955 V at ff, -40 C (bench sampler_sine). A slower discharge release (L of 0.5 and then 1 um) cut the dip from 16 to 14 mV, minimum pass-gate drivers changed nothing, a long pass-gate pull-down raised the pass gate to 1.821 V at tt, and a 2 um pass device brought the gate-to-bottom-plate stress back. Discharge devices of 8 um in place of 3 um give 1.986 V at ff_hot and 1.988 V at ff, -40 C, still above the 1.98 V of the row sampler_oxide, which stays open.
 
 Slow bridge reset
    A minimum nfet_01v8_lvt as bridge reset is about 1.3 Mohm at 0.9 V at ss_cold, so its time constant with the bridge node exceeded the track phase. The reset switch is a pfet_01v8_lvt of 0.42/0.35 um gated by the inverted sample, at 69 kohm.
@@ -64,4 +97,22 @@ Droop reference taken on the sample edge
    Bench droop first took the settled value of vcm at the falling edge of sample, which is itself a 0.7 mV spike from the sampling switches turning off. Every window was then judged against a low point, and ff_hot read 1.48 mV where the windows lie within 0.6 mV of the quiet level. The settled value is now the average over the 20 ns that end 5 ns before the hold.
 
 Second operating point of the Vcm buffer under the converter's load
-   With the whole converter held in its track state as load, the DC operating point of bench vcm_loop at ss_cold needed gmin stepping after dynamic gmin stepping failed, and it settled with vcm at 0.78 V, so the bench stopped with no figure. The deck now sets a nodeset of 0.9 V on vcm, and the loop then reads 78 degrees. Whether 0.78 V is a second equilibrium of the buffer or an artefact of gmin stepping is not settled. Bench wake starts every corner from power-down and reaches vcm_ref, so the converter's own start-up does not land there.
+   With the whole converter held in its track state as load, the DC operating point of bench vcm_loop at ss_cold needed gmin stepping after dynamic gmin stepping failed, and it settled with vcm at 0.78 V, so the bench stopped with no figure. The deck now sets nodesets on vcm, the replica node and the tied logic levels. Bench vcm_startup releases the buffer from vcm at 0, 0.6, 1.2 and 1.62 V, and vcm settles within 5 mV of vcm_ref in at most 0.36 us at every corner, so 0.78 V is not a second equilibrium of the buffer.
+
+DAC core layout
+---------------
+
+Metal3 bars too close to the dummy ring
+   The first DRC run of the drawn core failed in both the kit's KLayout deck and Magic, because the metal3 bars that collect the bottom-plate lines sat 0.45 um from the ring's MIM plates. KLayout wants 1.2 um from a MIM's metal3 plate and Magic 1.34 um from capm. The bars now sit 1.25 um below the plates.
+
+p and n bars at the centre line
+   The same run found the p-side and n-side bars 0.28 um apart where they met at the centre. Each bar now ends at its last track.
+
+Floating substrate node
+   The first extraction put every capacitance to substrate on a floating node inside the subcircuit, because nothing tied the substrate. A substrate tap on vss now carries it.
+
+Odd unit beside the array edge
+   With the single bp4 unit at the top of column 4, that unit had about 0.1 fF less plate fringe than the other MSB-array units, and bench dac_weights on the extraction gave a carry error of 0.194 LSB at ff_hot (0.166 at tt, 0.144 at ss_cold). The bp4 unit now sits mid-column and a bp8 unit takes the top, which gives 0.127 LSB at ff_hot.
+
+Weights through the Vcm gates at ss_cold
+   With the plates driven through the converter's own plate drivers, the phase check of bench dac_weights failed at ss_cold at 100 kHz (6.7e-3 rad against 1e-4), and the weights were withheld. At 0.9 V the Vcm gates of the held plates are in weak inversion at ss_cold because of body effect (about 11 ns with their plates), so the held bottom plates follow the top plate slightly. The magnitude error is only second order, but the check would also hide a loaded step, so the bench now runs at 1 kHz with 100 Tohm bias resistors, where the phase is 7e-5 rad at ss_cold.

@@ -76,7 +76,7 @@ XDIS1 gate vdd discharge vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 
 XDIS2 discharge discharge_on vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Track the input
-XSW top gate vin vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 140 ohm at every corner, 5 fF on the top plate while held
+XSW top gate vin vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um, because the hold injection of a 6 um switch reaches vcm through the array and left it 0.35 mV low at the first decision
 
 * Keep the top plate near the input in power-down
 * The capacitor is held in its charge phase through power-down, so it is full at the first track
