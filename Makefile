@@ -9,7 +9,7 @@ COSIM := build/cosim/sar_control_cosim.so
 GATES := build/logic/sar_control.sp
 LAYOUT := build/layout/cdac.gds
 
-.PHONY: all cosim gates layout unit-tests review-checks test convert clean
+.PHONY: all cosim gates layout unit-tests review-checks test convert crossings clean
 
 all: cosim gates $(LAYOUT)
 
@@ -59,6 +59,10 @@ review-checks: all
 # Convert the default inputs at typical and print the codes
 convert: all
 	signoff sim signoff/iloburstsar.toml convert --corner tt
+
+# Run each block's shortest bench at the crossings of the specification's ranges, outside the tests
+crossings: all
+	tclsh scripts/crossings.tcl
 
 clean:
 	rm -rf build

@@ -9,6 +9,11 @@ Vpd pd_source 0 {vdd}
 Vin_p vin_p_source 0 {vcmref}
 Vin_n vin_n_source 0 {vcmref}
 
+* Start the comparator's SR latch with comp low
+* With the clock stopped nothing strobes the latch, and the operating point can settle on its
+* metastable point, which draws crowbar current in the latch and in the logic that comp feeds.
+.ic v(comp)=0
+
 .control
 save i(vdd) i(vdd_logic) i(vrefp_source) i(vrefn_source) v(vcm)
 tran 2n 4u
