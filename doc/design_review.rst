@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below came from working concrete failing cases through the architecture, against the requirements alone, before design work began. The table keeps each finding with the fix that the design now carries and the test or run that covers it. Where the covering run is not built yet, it says so, and the item stands in signoff/pending.
+The findings R1 to R8 came from working concrete failing cases through the architecture, against the requirements alone, before design work began. R9 to R14 came from the first working cut, read with short runs on a copy, and R15 to R19 from the change that answered them. The table keeps each finding with the fix that the design now carries and the test or run that covers it. Where the covering run is not built yet, it says so, and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The findings below came from working concrete failing cases through the architec
      - A Vcm still rising at the first hold drives the floating top plates above vdd, and a dead buffer gives equal first and last codes, so a first-against-last figure passes with the block dead.
      - Breaks the rule that a dead circuit must fail
      - Vcm within 50 mV of its final value 0.28 us after release. sample is high in power-down and the counter leaves reset at cycle 2. The wake figure has no value unless vcm at the last conversion is within 10 mV of vcm_ref.
-     - Bench wake at every corner prints vcm and the top-plate common mode at each strobe of the first conversion. The planted fault ``tests/faults/dead_vcm_buffer.patch`` holds the buffer in power-down and must fail wake_code_error. The recorded run over the mismatch seeds at ss_cold and ff_hot is not built yet.
+     - Bench wake at every corner prints vcm and the top-plate common mode at each strobe of the first conversion. The planted fault ``tests/faults/dead_vcm_buffer.patch`` holds the buffer in power-down and must fail wake_code_error. The row wake_code_error_mismatch runs wake over three fixed seeds at ss_cold and ff_hot.
    * - R3
      - The comparator's common-mode kickback and a gap between vcm and the references' mid-point draw charge from vcm at each decision.
      - Risks the droop row
@@ -52,3 +52,58 @@ The findings below came from working concrete failing cases through the architec
      - Risks the CI time aim
      - Each bench's CPU time is measured once with one thread and recorded, .ci/run prints its wall time, and a bench over budget is cut to the fewest conversions its row needs.
      - The CPU times at tt in the README, and the wall time that .ci/run prints.
+   * - R9
+     - The transmission-gate sampling network alone gives 36 dB SNDR near Nyquist at ss_cold, because its 24 kohm near 1 V makes the tracking lag depend on the level.
+     - Breaks the SNDR row at ss_cold
+     - The sampling switch is a bootstrapped nfet_01v8_lvt with no pfet in parallel.
+     - Bench sampler_sine (both switches, the array and the comparator, a -1 dBFS sine at 31/64 of the sampling rate, 64 held samples, from the power-down operating point) through scripts/spectrum.py, held by the project's row sampler_sndr (at least 70 dB) at every corner, and run at the four crossings (Crossings).
+   * - R10
+     - Under mismatch at ss_cold the Vcm buffer's wake path waits on a bias line passed in weak inversion, and vcm is still far from its value at the first hold in three of ten seeds.
+     - Risks the wake row
+     - Every bias line is passed by devices that are fully on at ss_cold, and vcm is judged at the first hold.
+     - The locked row wake_code_error_mismatch, and bench vcm_op over ten seeds at every corner, held by the project's row vcm_first_hold.
+   * - R11
+     - The Vcm offset over ten seeds spans about -12 to +2 mV, against the 5 mV budget and the 10 mV validity gates of wake and droop.
+     - Risks the wake and droop rows
+     - The replica is a follower unit with its pull-up scaled, and the amplifier's mirror is larger.
+     - The locked rows wake_code_error_mismatch and vcm_droop_mismatch, and the project's row vcm_offset on bench vcm_op over ten seeds.
+   * - R12
+     - The replica loop has 46 to 50 degrees of phase margin and no bench, and one run landed on a false operating point.
+     - Breaks the rule that each feedback amplifier's stability is shown
+     - The replica loop is designed for 60 degrees, and loop nodes and tied logic levels get nodesets.
+     - Bench vcm_replica_loop for the locked row vcm_replica_stability at every corner. ``make review-checks`` reads the logs of vcm_loop and vcm_replica_loop and fails on a fallback operating point.
+   * - R13
+     - Once drawn, the couplings from the top plate to the bridge node and from an LSB-array bottom-plate line to the top plate move the DNL at every LSB-array carry.
+     - Risks the DNL and INL rows after extraction
+     - Each coupling is kept below 0.5 fF by the routing, with no bottom-plate line beside a top-plate or bridge strap. The bridge strap is bare, as R16 requires.
+     - Bench dac_weights on the extracted array at every corner prints both couplings and holds the locked row dac_carry_dnl.
+   * - R14
+     - The isolated p-wells of the followers and the replica load vcm and the replica node through their deep n-wells, which the schematic left out.
+     - Risks the wake and droop rows once drawn
+     - The well junctions are in the buffer's schematic, and the replica island's deep n-well is tied to a quiet node.
+     - Benches vcm_loop and vcm_replica_loop run with the well loads.
+   * - R15
+     - A release just before a clock rise puts the first hold 0.219 us after release, when vcm can still be far off, and a late vcm leaves the first code right.
+     - The wake rows could not see the failure they guard
+     - The wake path is sized for 0.219 us. Bench wake releases pd about 1 ns before a clock rise and gives no figure unless vcm at the first hold is within 50 mV of its settled value.
+     - Bench wake with its new gate for the rows wake_code_error and wake_code_error_mismatch, and bench vcm_op at the first hold over ten seeds.
+   * - R16
+     - Grounded shields beside the bridge strap raise its load from 6.1 to 17.7 fF, which alone breaks dac_carry_dnl at the low-cap corner.
+     - Breaks dac_carry_dnl
+     - No grounded shield runs beside the bridge strap, and the top-plate straps keep away from it.
+     - Bench dac_weights on the extraction at every corner, with both couplings printed.
+   * - R17
+     - At the start of a track the top plate still holds the previous sample, so a fast boost puts more than vdd across the switch's oxide at ff_hot.
+     - Breaks the rule on oxide voltage
+     - The boost rises over a few nanoseconds, and the gate discharge is a cascode of two.
+     - Bench sampler_sine prints the peak gate-to-terminal voltage of every device on the boosted node.
+   * - R18
+     - The mismatch runs of wake and droop, added to the first cut's benches, push CI past its 30-minute aim.
+     - Misses the CI time aim
+     - Wake is cut to three conversions and droop to two judged conversions.
+     - The CPU time of each bench in the README, and the wall time that .ci/run prints.
+   * - R19
+     - With the bridge reset open in power-down, the bridge nodes float and rise above vdd at release.
+     - Forward-biases the reset switch's junction
+     - The bridge reset stays closed in power-down.
+     - Bench sampler_sine prints the bridge voltage in power-down and after the track phase.

@@ -38,6 +38,25 @@ vin_n --100R-- sample_switch --- top_n ---+   inn    | + SR latch |             
 
 vcm is brought out of the analog top level so that testbenches can observe it.
 
+## Operation
+
+A conversion takes 16 cycles of the 16 MHz clock, one sample a microsecond. Cycle 0 starts at the rising edge after the previous code.
+
+| Cycles | What happens |
+|---|---|
+| 0 rise to 4 fall | sample is high: the bootstrapped switches track the input on the top plates (281 ns), the bridge nodes are reset to vcm, and every bottom plate sits at vcm |
+| 4 fall | sample falls and the input is held |
+| 5 to 14, rise | strobe is high for half a cycle, the comparator decides, and its SR latch holds the decision |
+| 5 to 13, fall | the logic registers the decision and moves one driver pair, one plate to vrefp and its twin to vrefn, and the DAC settles for about 29 ns |
+| 14 fall | the last decision is registered |
+| 15 rise | code[9:0] and valid are updated, and every bottom plate returns to vcm |
+
+### Power-down
+
+While pd is high the logic is held in reset, with strobe low, every driver on vcm and sample high. Every current of the Vcm buffer is off except the bias diode, which keeps the 5 uA of the ibias pin on its path to vss, and vcm is pulled to vss. Each sampling switch holds its bootstrap capacitor in its charge phase, so the capacitor is full at the first track whatever the length of the sleep. Meanwhile a small device keeps the top plate near the input, and the bridge reset stays closed. The comparator is dynamic and draws nothing with strobe low.
+
+The release of pd is synchronised to clk by two flip-flops, and the count resumes at cycle 2, so the first hold falls 0.22 to 0.28 us after release and the first code is valid about 0.88 us after release. The Vcm buffer's wake source charges vcm at release and stops once the loop has taken over, so vcm is within 50 mV of its final value at the earliest first hold. Keep the clock running through the release, because the synchroniser and the count need its edges.
+
 ## Results at typical
 
 Each figure below comes from a schematic run of the named bench at tt (1.8 V, 27 C), with `signoff sim signoff/iloburstsar.toml BENCH --corner tt`. The logic is the Verilator model except in supply and powerdown, where it is the synthesised netlist on kit transistors. No block is drawn yet, so no figure comes from an extracted layout. The other corners are judged by `make test`, and its report is in `build/signoff/iloburstsar/spec/table.md`.
