@@ -139,7 +139,7 @@ Run each block's shortest bench at the four crossings of the specification's ran
 | spice/ | The leaf blocks (sample_switch, cdac, plate_driver, comparator, vcm_buffer), the logic interface cells sar_io, and the top level sar_analog.sp |
 | layout/ | The Magic Tcl script of the DAC core |
 | rtl/ | sar_control.sv and its d_cosim wrapper |
-| bench/ | ngspice testbenches and the converter rig |
+| bench/ | ngspice testbenches, the converter rig and the track-state rig of the Vcm buffer benches |
 | flow/ | The synthesis script of the logic |
 | scripts/ | The netlist converter, the line fit, the spectrum, the operating-point log check, the crossings runner and the layout picture |
 | signoff/ | The configurations (iloburstsar.toml of kind models, cdac.toml of kind analog), the locked limits copies and the list of open items |
