@@ -8,10 +8,12 @@ RTL := rtl/sar_control.sv
 COSIM := build/cosim/sar_control_cosim.so
 GATES := build/logic/sar_control.sp
 LAYOUT := build/layout/cdac.gds
+MODEL := build/model/model_bench
+MODEL_SOURCES := $(RTL) model/sar_analog_model.sv model/model_bench.sv
 
-.PHONY: all cosim gates layout unit-tests review-checks test convert crossings clean
+.PHONY: all cosim gates layout model unit-tests review-checks test convert crossings flow bridge-sweep datasheet-plots clean
 
-all: cosim gates $(LAYOUT)
+all: cosim gates $(LAYOUT) $(MODEL)
 
 cosim: $(COSIM)
 gates: $(GATES)
@@ -33,6 +35,7 @@ $(GATES): build/logic/sar_control_gates.v scripts/gates_to_spice.tcl
 	tclsh scripts/gates_to_spice.tcl $< $(KIT_CELLS) sar_control $@
 
 layout: $(LAYOUT)
+model: $(MODEL)
 
 # Draw the DAC core in Magic
 $(LAYOUT): layout/cdac.tcl
@@ -41,7 +44,15 @@ $(LAYOUT): layout/cdac.tcl
 	test -s $@ || { tail -20 build/layout/magic.log; echo "Magic wrote no $@"; exit 1; }
 	grep '^cdac:' build/layout/magic.log
 
-unit-tests:
+# Build the real-number model and its testbench
+# sar_control.sv carries no timescale, so Verilator is given the model's own.
+$(MODEL): $(MODEL_SOURCES) model/random.svh
+	rm -rf build/model && mkdir -p build/model
+	verilator --binary --timing -O2 --build-jobs 1 --timescale 1ns/1ps --top-module model_bench -Imodel \
+		-Mdir build/model/obj -o ../model_bench $(MODEL_SOURCES) > build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log; exit 1; }
+	test -x $@ || { tail -20 build/model/verilator.log; echo "Verilator wrote no $@"; exit 1; }
+
+unit-tests: $(MODEL)
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 # Run every sign-off configuration, whole, then the review's own checks on its logs
@@ -63,6 +74,19 @@ convert: all
 # Run each block's shortest bench at the crossings of the specification's ranges, outside the tests
 crossings: all
 	tclsh scripts/crossings.tcl
+
+# Run the stock OpenROAD flow on the logic and print its figures
+flow:
+	tclsh flow/run.tcl
+
+# Run the model at every corner with the bridge parasitic at 0, 1 and 2 times its extracted value
+bridge-sweep: all
+	tclsh scripts/bridge_sweep.tcl
+
+# Draw the datasheet's plots from the run folders of make test
+datasheet-plots:
+	python3 scripts/datasheet_plots.py
+	$(PYTHON_EXE) scripts/layout_png.py
 
 clean:
 	rm -rf build

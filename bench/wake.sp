@@ -22,6 +22,9 @@ Vin_n vin_n_source 0 {vcmref-vin_wake/2}
 save v(valid) v(code_value) v(vdd) v(vcm) v(vcm_ref) v(strobe) v(sample) v(pd_in) v(xanalog.top_p) v(xanalog.top_n)
 tran 0.5n 2.96u 0 2n
 
+* Keep the waveform for the datasheet's plot
+wrdata wake_waveform.txt v(vcm) v(code_value) v(valid) v(pd_in) v(vdd)
+
 * Release time and first code
 let validn = v(valid)/v(vdd)
 let pdn = v(pd_in)/v(vdd)

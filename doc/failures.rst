@@ -116,3 +116,18 @@ Odd unit beside the array edge
 
 Weights through the Vcm gates at ss_cold
    With the plates driven through the converter's own plate drivers, the phase check of bench dac_weights failed at ss_cold at 100 kHz (6.7e-3 rad against 1e-4), and the weights were withheld. At 0.9 V the Vcm gates of the held plates are in weak inversion at ss_cold because of body effect (about 11 ns with their plates), so the held bottom plates follow the top plate slightly. The magnitude error is only second order, but the check would also hide a loaded step, so the bench now runs at 1 kHz with 100 Tohm bias resistors, where the phase is 7e-5 rad at ss_cold.
+
+Model and its block simulations
+-------------------------------
+
+Held top plates leak at 1 kHz
+   The first array deck of the model stepped each plate at 1 kHz, as bench dac_weights does, but with the sampling switches and the comparator in place. The held top plate's leakage of about 80 Gohm then gave a phase of 1.7e-3 rad at tt and the weights were withheld. The magnitude error of such a leak is second order (3e-6), so the deck now runs at 10 kHz, where both the leak and the Vcm gates of the held plates at ss_cold stay within a few parts in 1e3, and it withholds the weights above 5e-3 rad.
+
+Noise timing under mismatch
+   The comparator's .noise estimate times its integration phase on a strobed copy. With a fixed input of 0.22 mV, 8 of 10 mismatch samples at ss_cold never brought the common mode of the out nodes down to vdd - |Vtp|, because the offset let the latch take one side early, and the model stopped with no figure. The offset search and the timing now use the same comparator, and the timing input sits 0.22 mV past that comparator's own threshold. The nominal figures did not move (224.83 uV at ss_cold).
+
+Ramp short of code 0
+   The code-density ramp overdrove each end by 1% of full scale (about 5 LSB). A comparator offset of 13.1 mV in one mismatch sample at ff_hot moved the whole transfer by 5.7 LSB, so code 0 was never hit and the linearity script rightly refused the record. The ramp now overdrives each end by 5%.
+
+Agreement inputs off their code centres
+   The agreement bench first placed its six inputs at the centres of codes for a 2.23 mV LSB, the plan's lower bound. The extracted array's LSB is 2.29 mV at tt, so at tt the transistor codes came out as 208, 511, 512, 542, 543 and 792, and the pair meant to straddle the LSB-array carry at 543 and 544 missed it. The inputs now use the model's own LSB from the same block simulations, which gives 200, 511, 512, 543, 544 and 800 on the transistors at ss_cold.

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-HELD = re.compile(r"^\s*held_(\d+)\s*=\s*(\S+)\s*$")
+NAME = "held"
 COUNT = 64
 SIGNAL_BIN = 31
 HARMONICS = range(2, 6)
@@ -18,25 +18,28 @@ class BadRecord(Exception):
     pass
 
 
-def read_record(text, count=COUNT):
-    """Return the samples printed as 'held_N = value' lines, N running from 0 to count - 1."""
+def read_record(text, count=COUNT, name=NAME):
+    """Return the samples printed as 'NAME_N = value' lines, N running from 0 to count - 1."""
+    if not re.fullmatch(r"[A-Za-z]\w*", name):
+        raise BadRecord(f"{name!r} is not a record name")
+    pattern = re.compile(rf"^\s*{name}_(\d+)\s*=\s*(\S+)\s*$")
     values = {}
     for line in text.splitlines():
-        match = HELD.match(line)
+        match = pattern.match(line)
         if not match:
             continue
         index, word = int(match.group(1)), match.group(2)
         try:
             value = float(word)
         except ValueError:
-            raise BadRecord(f"held_{index} is not a number: {word!r}") from None
+            raise BadRecord(f"{name}_{index} is not a number: {word!r}") from None
         if not math.isfinite(value):
-            raise BadRecord(f"held_{index} is not finite: {word!r}")
+            raise BadRecord(f"{name}_{index} is not finite: {word!r}")
         if index in values:
-            raise BadRecord(f"held_{index} is printed twice")
+            raise BadRecord(f"{name}_{index} is printed twice")
         values[index] = value
     if sorted(values) != list(range(count)):
-        raise BadRecord(f"{len(values)} samples found, held_0 to held_{count - 1} expected")
+        raise BadRecord(f"{len(values)} samples found, {name}_0 to {name}_{count - 1} expected")
     return np.array([values[index] for index in range(count)])
 
 
@@ -97,13 +100,15 @@ def first_sample_error(samples, signal_bin=SIGNAL_BIN):
     return float(samples[0] - basis[0] @ weights)
 
 
-def report(samples, signal_bin=SIGNAL_BIN, lsb=None):
+def report(samples, signal_bin=SIGNAL_BIN, lsb=None, name=NAME):
     figures = analyse(samples, signal_bin)
+    # Only held samples are in volts; a code record's amplitude is in codes
+    amplitude = "held_amplitude_v" if name == NAME else f"{name}_amplitude"
     lines = [
         f"sndr_db = {figures['sndr_db']:.3f}",
         f"sfdr_db = {figures['sfdr_db']:.3f}",
         f"thd_db = {figures['thd_db']:.3f}",
-        f"held_amplitude_v = {figures['amplitude']:.6f}",
+        f"{amplitude} = {figures['amplitude']:.6f}",
     ]
     if lsb is not None:
         lines.append(f"first_hold_error_lsb = {first_sample_error(samples, signal_bin) / lsb:.4f}")
@@ -113,15 +118,16 @@ def report(samples, signal_bin=SIGNAL_BIN, lsb=None):
 def main(argv):
     parser = argparse.ArgumentParser(description="SNDR, SFDR and THD of a coherent record of held samples")
     parser.add_argument("record", help="log with held_0 = ... to held_N = ... lines")
+    parser.add_argument("--name", default=NAME, help="name of the record's lines, for example code for code_N = ...")
     parser.add_argument("--count", type=int, default=COUNT, help="samples in the record")
     parser.add_argument("--bin", type=int, default=SIGNAL_BIN, help="bin of the input tone")
     parser.add_argument("--lsb", type=float, help="LSB in volts; prints the first sample's error against the fit of the others")
     options = parser.parse_args(argv[1:])
     try:
         with open(options.record, errors="replace") as stream:
-            samples = read_record(stream.read(), options.count)
+            samples = read_record(stream.read(), options.count, options.name)
         print(f"spectrum: {len(samples)} samples, tone in bin {options.bin}", file=sys.stderr)
-        lines = report(samples, options.bin, options.lsb)
+        lines = report(samples, options.bin, options.lsb, options.name)
     except (OSError, BadRecord) as error:
         print(f"spectrum: error: {error}", file=sys.stderr)
         return 1

@@ -3,6 +3,7 @@
 import io
 import math
 import sys
+import tempfile
 import unittest
 from contextlib import redirect_stderr, redirect_stdout
 from pathlib import Path
@@ -22,14 +23,14 @@ def tone(amplitude, order=1, phase=0.3):
     return amplitude * np.cos(2 * math.pi * order * BIN * k / COUNT + order * phase)
 
 
-def log(samples):
-    return "\n".join(f"held_{index} = {value:.12e}" for index, value in enumerate(samples))
+def log(samples, name="held"):
+    return "\n".join(f"{name}_{index} = {value:.12e}" for index, value in enumerate(samples))
 
 
-def run(path):
+def run(path, *options):
     out, err = io.StringIO(), io.StringIO()
     with redirect_stdout(out), redirect_stderr(err):
-        status = spectrum.main(["spectrum.py", str(path)])
+        status = spectrum.main(["spectrum.py", str(path), *options])
     return status, out.getvalue(), err.getvalue()
 
 
@@ -112,6 +113,36 @@ class Spectrum(unittest.TestCase):
         text = log(tone(1.0)) + "\nheld_5 = 0.1"
         with self.assertRaises(spectrum.BadRecord):
             spectrum.read_record(text)
+
+    def test_code_record_by_name(self):
+        print("spectrum: code_N record read with --name code")
+        samples = tone(400.0) + tone(0.4, order=3) + 512
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "codes.log"
+            path.write_text("model_bench: codes\n" + log(samples, "code") + "\n")
+            status, out, err = run(path, "--name", "code")
+        self.assertEqual(status, 0, err)
+        self.assertIn("thd_db = -60.000", out)
+        self.assertIn("sndr_db = 60.000", out)
+        self.assertIn("code_amplitude = 400.000000", out)
+        self.assertNotIn("held_amplitude_v", out)
+
+    def test_record_under_the_wrong_name_fails(self):
+        print("spectrum: code record read as held, held record read as code")
+        with self.assertRaises(spectrum.BadRecord):
+            spectrum.read_record(log(tone(1.0), "code"))
+        with self.assertRaises(spectrum.BadRecord):
+            spectrum.read_record(log(tone(1.0)), name="code")
+        status, out, err = run(CASES / "spectrum_minus_60_dbc.log", "--name", "code")
+        self.assertNotEqual(status, 0)
+        self.assertEqual(out, "")
+        self.assertIn("code_0 to code_63 expected", err)
+
+    def test_garbled_name_fails(self):
+        print("spectrum: name that is not a word")
+        for name in ("", "code(", "1code", "held.*"):
+            with self.assertRaises(spectrum.BadRecord, msg=name):
+                spectrum.read_record(log(tone(1.0)), name=name)
 
 
 if __name__ == "__main__":

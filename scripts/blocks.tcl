@@ -1,0 +1,345 @@
+# Block simulations for the converter model
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+proc say {text} {
+    puts stderr "model: $text"
+}
+
+proc fail {text} {
+    puts stderr "model: error: $text"
+    exit 1
+}
+
+proc environment {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set, so the block simulations have no corner"
+    }
+    return $env($name)
+}
+
+# Read the corner from signoff and prepare the work folder
+proc setup_corner {} {
+    global env work header netlist cells temperature vrefp vrefn vcm seed corner
+    set work [environment SIGNOFF_DIR]
+    set header [environment SIGNOFF_HEADER]
+    set netlist [environment SIGNOFF_NETLIST]
+    set corner [environment SIGNOFF_CORNER]
+    set temperature [environment SIGNOFF_TEMP]
+    set vrefp [environment SIGNOFF_VREFP]
+    set vrefn [environment SIGNOFF_VREFN]
+    set vcm [environment SIGNOFF_VCMREF]
+    set seed 0
+    if {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
+        set seed $env(SIGNOFF_SEED)
+    }
+    file mkdir $work
+
+    # List the cells that the netlist brings
+    if {[catch {open $netlist} stream]} {
+        fail "cannot read $netlist"
+    }
+    set cells {}
+    foreach line [split [read $stream] \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> cell]} {
+            lappend cells [string tolower $cell]
+        }
+    }
+    close $stream
+
+    # Start ngspice as signoff does
+    set init [open [file join $work .spiceinit] w]
+    puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+    close $init
+}
+
+# Write a deck onto this corner's models and cells
+# Includes of cells that the netlist brings give way to the header and the netlist, other includes
+# are read in place, and $ROOT is the project's root. Each override replaces one .param line.
+proc expand_lines {lines folder overrides placed_name replaced_name} {
+    global root header netlist cells
+    upvar $placed_name placed $replaced_name replaced
+    set output {}
+    foreach line $lines {
+        if {[regexp {^\.include\s+(\S+)$} $line -> path]} {
+            set cell [file rootname [file tail $path]]
+            if {[string match ../spice/* $path] && [string tolower $cell] in $cells} {
+                if {!$placed} {
+                    lappend output ".include $header" ".include $netlist"
+                    set placed 1
+                }
+                continue
+            }
+            if {[file pathtype $path] eq "relative"} {
+                set path [file normalize [file join $folder $path]]
+                if {[catch {open $path} stream]} {
+                    fail "cannot read the included $path"
+                }
+                set included [split [read $stream] \n]
+                close $stream
+                lappend output "* from $path"
+                lappend output {*}[expand_lines $included [file dirname $path] $overrides placed replaced]
+                continue
+            }
+        }
+        foreach {parameter value} $overrides {
+            if {[regexp "^\\.param\\s+$parameter=" $line]} {
+                set line ".param $parameter=$value"
+                lappend replaced $parameter
+            }
+        }
+        lappend output [string map [list {$ROOT} $root] $line]
+    }
+    return $output
+}
+
+proc make_deck {name overrides} {
+    global root work
+    set source [file join $root bench $name.sp]
+    if {[catch {open $source} stream]} {
+        fail "cannot read $source"
+    }
+    set lines [split [read $stream] \n]
+    close $stream
+    set placed 0
+    set replaced {}
+    set output [list [lindex $lines 0]]
+    lappend output {*}[expand_lines [lrange $lines 1 end] [file dirname $source] $overrides placed replaced]
+    if {!$placed} {
+        fail "$source includes none of the project's cells"
+    }
+    foreach {parameter value} $overrides {
+        if {$parameter ni $replaced} {
+            fail "$source has no .param $parameter to set"
+        }
+    }
+    set deck [file join $work $name.sp]
+    set stream [open $deck w]
+    puts $stream [join $output \n]
+    close $stream
+    return $deck
+}
+
+# Run a deck and return what it printed as name = value
+proc run_deck {name {overrides {}}} {
+    global work
+    set deck [make_deck $name $overrides]
+    set log [file join $work $name.log]
+    say "running $name"
+    set started [clock milliseconds]
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
+        fail "ngspice failed on $name (see $log): [lindex [split $message \n] 0]"
+    }
+    set stream [open $log]
+    set text [read $stream]
+    close $stream
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b} $line]} {
+            fail "ngspice reported '$line' on $name (see $log)"
+        }
+    }
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.+?)\s*$} $line -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    say "$name took [expr {([clock milliseconds] - $started)/1000.0}] s"
+    return $figures
+}
+
+proc number {figures key source} {
+    if {![dict exists $figures $key]} {
+        fail "$source printed no $key"
+    }
+    set value [dict get $figures $key]
+    if {![string is double -strict $value]} {
+        fail "$source printed $key = '$value', not a number"
+    }
+    return $value
+}
+
+# Solve the normal equations of a least-squares fit
+proc fit {rows targets} {
+    set size [llength [lindex $rows 0]]
+    for {set i 0} {$i < $size} {incr i} {
+        set line {}
+        for {set j 0} {$j < $size} {incr j} {
+            set sum 0.0
+            foreach row $rows {
+                set sum [expr {$sum + [lindex $row $i]*[lindex $row $j]}]
+            }
+            lappend line $sum
+        }
+        set sum 0.0
+        foreach row $rows target $targets {
+            set sum [expr {$sum + [lindex $row $i]*$target}]
+        }
+        lappend line $sum
+        lappend matrix $line
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set i $column} {$i < $size} {incr i} {
+            if {abs([lindex $matrix $i $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $i
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-30} {
+            fail "the sampler fit is singular"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $column]
+        lset matrix $column $swap
+        for {set i 0} {$i < $size} {incr i} {
+            if {$i == $column} continue
+            set factor [expr {[lindex $matrix $i $column]/[lindex $matrix $column $column]}]
+            for {set j $column} {$j <= $size} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor*[lindex $matrix $column $j]}]
+            }
+        }
+    }
+    set solution {}
+    for {set i 0} {$i < $size} {incr i} {
+        lappend solution [expr {[lindex $matrix $i $size]/[lindex $matrix $i $i]}]
+    }
+    return $solution
+}
+
+proc sampler_basis {level slope} {
+    return [list 1.0 $level [expr {$level**2}] [expr {$level**3}] \
+        $slope [expr {$slope*$level}] [expr {$slope*$level**2}]]
+}
+
+# Read the extracted bridge parasitic from the netlist
+# It is the array's own capacitance from bridge_p to vss. The sweep adds a multiple of it.
+proc bridge_parasitic {} {
+    global netlist
+    if {[catch {open $netlist} stream]} {
+        fail "cannot read $netlist"
+    }
+    set text [read $stream]
+    close $stream
+    set inside 0
+    set total 0.0
+    set found 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+cdac\s} $line]} {
+            set inside 1
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> first second value]} {
+            if {[lsort [list [string tolower $first] [string tolower $second]]] eq {bridge_p vss}} {
+                set total [expr {$total + $value}]
+                incr found
+            }
+        }
+    }
+    if {!$found} {
+        fail "the netlist's cdac has no capacitance from bridge_p to vss, so the bridge sweep has no base"
+    }
+    return $total
+}
+
+# Simulate the blocks and write the model's parameter file
+proc block_parameters {bridge_scale} {
+    global work temperature vrefp vrefn vcm seed corner
+    set parameters [dict create temp_c $temperature vrefp $vrefp vrefn $vrefn vcm $vcm]
+
+    # Step the array's plates
+    set parasitic [bridge_parasitic]
+    set bridge_extra [expr {($bridge_scale - 1.0)*$parasitic}]
+    puts [format "bridge_parasitic_ff = %.3f" [expr {$bridge_scale*$parasitic*1e15}]]
+    set dac [run_deck model_dac [list bridge_extra $bridge_extra]]
+    if {[number $dac phase_max model_dac] > 5e-3 || [number $dac cross_max model_dac] > 1e-3} {
+        fail "the array's steps are loaded or cross over to the other side (model_dac phase_max, cross_max)"
+    }
+    foreach side {p n} {
+        set top [number $dac ctop_$side model_dac]
+        if {$top < 0.5e-12 || $top > 2e-12} {
+            fail "ctop_$side = $top F is outside 0.5 to 2 pF"
+        }
+        dict set parameters ctop_$side $top
+        for {set k 0} {$k < 9} {incr k} {
+            set weight [number $dac weight_${side}_$k model_dac]
+            if {$weight <= 0 || $weight >= 1} {
+                fail "weight_${side}_$k = $weight is outside 0 to 1"
+            }
+            dict set parameters cap_${side}_$k [expr {$weight*$top}]
+        }
+    }
+
+    # Fit the sampler's held error against level and slope
+    set sampler [run_deck model_sampler]
+    set rows {}
+    set targets {}
+    for {set index 1} {$index < 24} {incr index} {
+        if {![dict exists $sampler sample_$index]} {
+            fail "model_sampler printed no sample_$index"
+        }
+        set words [dict get $sampler sample_$index]
+        if {[llength $words] != 3} {
+            fail "model_sampler printed sample_$index = '$words', not input, slope and error"
+        }
+        lassign $words level slope error
+        foreach word $words {
+            if {![string is double -strict $word]} {
+                fail "model_sampler printed sample_$index = '$words', not three numbers"
+            }
+        }
+        lappend rows [sampler_basis $level $slope]
+        lappend targets $error
+    }
+    set coefficients [fit $rows $targets]
+    set residual 0.0
+    set largest 0.0
+    foreach row $rows target $targets {
+        set estimate 0.0
+        foreach value $row coefficient $coefficients {
+            set estimate [expr {$estimate + $value*$coefficient}]
+        }
+        set residual [expr {$residual + ($target - $estimate)**2}]
+        set largest [expr {max($largest, abs($target))}]
+    }
+    set residual [expr {sqrt($residual/[llength $targets])}]
+    foreach name {sampler_level_0 sampler_level_1 sampler_level_2 sampler_level_3 sampler_slope_0 sampler_slope_1 sampler_slope_2} \
+            coefficient $coefficients {
+        dict set parameters $name $coefficient
+    }
+
+    # Take kT/C of both top plates at the corner's temperature
+    set boltzmann 1.380649e-23
+    set kelvin [expr {$temperature + 273.15}]
+    dict set parameters ktc_noise_v [expr {sqrt($boltzmann*$kelvin*(1.0/[dict get $parameters ctop_p] + 1.0/[dict get $parameters ctop_n]))}]
+
+    # Find the comparator's offset and its .noise estimate at that offset
+    set comparator [run_deck model_comparator]
+    dict set parameters comparator_offset_v [number $comparator comparator_offset_v model_comparator]
+    set noise_uv [number $comparator comparator_noise_uv model_comparator]
+    if {$noise_uv <= 0 || $noise_uv > 5000} {
+        fail "comparator_noise_uv = $noise_uv is outside 0 to 5000"
+    }
+    dict set parameters comparator_noise_v [expr {$noise_uv*1e-6}]
+
+    # Write the model's parameters
+    set parameter_file [file join $work model.params]
+    set stream [open $parameter_file w]
+    puts $stream "# Model parameters from the block simulations of corner [environment SIGNOFF_CORNER], seed $seed"
+    puts $stream "# Written by scripts/blocks.tcl"
+    dict for {name value} $parameters {
+        puts $stream "$name = $value"
+    }
+    close $stream
+    say "parameters in $parameter_file"
+
+    # Print the block figures
+    puts [format "ctop_p_ff = %.4f" [expr {[dict get $parameters ctop_p]*1e15}]]
+    puts [format "ctop_n_ff = %.4f" [expr {[dict get $parameters ctop_n]*1e15}]]
+    puts [format "sampler_fit_residual_uv = %.3f" [expr {$residual*1e6}]]
+    puts [format "sampler_error_max_mv = %.4f" [expr {$largest*1e3}]]
+    puts [format "ktc_noise_uv = %.2f" [expr {[dict get $parameters ktc_noise_v]*1e6}]]
+    puts [format "comparator_offset_mv = %.4f" [expr {[dict get $parameters comparator_offset_v]*1e3}]]
+    puts [format "comparator_noise_uv = %.2f" $noise_uv]
+    return $parameter_file
+}

@@ -1,0 +1,2 @@
+* Stimulus read in place
+Vin vin 0 0.9

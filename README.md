@@ -108,6 +108,22 @@ Draw the DAC core into `build/layout/cdac.gds`:
 
     make layout
 
+Build the real-number model (`build/model/model_bench`, also part of `make all`):
+
+    make model
+
+Run the stock OpenROAD flow on the logic and print its route violations and slacks:
+
+    make flow
+
+Run the model at every corner with the bridge-node parasitic at zero, at its extracted value and at twice it, and write `doc/bridge_sweep.rst`:
+
+    make bridge-sweep
+
+Redraw the datasheet's plots from the run folders that `make test` leaves (needs matplotlib):
+
+    make datasheet-plots
+
 Run the tests, which build everything from source, run the known-answer tests of the project's scripts, and run `signoff run` on each configuration in `signoff/`, whole:
 
     make test
@@ -124,12 +140,15 @@ Run each block's shortest bench at the four crossings of the specification's ran
 |---|---|
 | signoff | The project's sign-off command. `make test` runs `signoff run` on each configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. |
 | ngspice 45 | Every bench, with XSPICE d_cosim and the `vlnggen` script that builds the Verilator model of the logic |
-| Verilator 5 | The logic model for d_cosim |
+| Verilator 5 | The logic model for d_cosim, the real-number model and the logic testbench |
+| Icarus Verilog 13 | The reset test of the logic |
+| OpenROAD-flow-scripts | The stock flow on the logic (`FLOW_HOME`, default /opt/orfs/flow), with OpenSTA for its slacks |
 | Yosys with read_slang | Synthesis of the logic onto sky130_fd_sc_hd |
 | Magic 8.3 | The DAC core's layout script, and with Netgen the extraction and LVS that signoff runs |
 | KLayout | The kit's DRC deck, run by signoff, and the layout's picture |
-| tclsh 8.6 | The converter of the synthesised netlist into SPICE, and the crossings script |
-| Python 3 with NumPy | The line fit, the spectrum and the log checks, with their tests |
+| tclsh 8.6 | The model's block simulations, the agreement bench, the logic bench runner, the flow script, the converter of the synthesised netlist into SPICE, the crossings and the bridge sweep |
+| Python 3 with NumPy | The line fit, the spectrum, the code density and the log checks, with their tests |
+| matplotlib | The datasheet's plots only, outside the tests |
 | sky130A | Device models, standard cells and Liberty, under `PDK_ROOT` |
 
 ## Repository
@@ -139,12 +158,13 @@ Run each block's shortest bench at the four crossings of the specification's ran
 | spice/ | The leaf blocks (sample_switch, cdac, plate_driver, comparator, vcm_buffer), the logic interface cells sar_io, and the top level sar_analog.sp |
 | layout/ | The Magic Tcl script of the DAC core |
 | rtl/ | sar_control.sv and its d_cosim wrapper |
-| bench/ | ngspice testbenches, the converter rig and the track-state rig of the Vcm buffer benches |
-| flow/ | The synthesis script of the logic |
-| scripts/ | The netlist converter, the line fit, the spectrum, the operating-point log check, the crossings runner and the layout picture |
+| model/ | The real-number model of the analog blocks, its testbench, the self-checking logic testbench and the reset test |
+| bench/ | ngspice testbenches, the block decks of the model, the converter rig, the sampler rig and the track-state rig of the Vcm buffer benches |
+| flow/ | The synthesis script of the logic, and the OpenROAD flow's configuration, constraints and script |
+| scripts/ | The model and agreement commands with their block simulations, the logic bench runner, the netlist converter, the line fit, the spectrum, the code density, the operating-point log check, the crossings runner, the bridge sweep and the datasheet's table and plots |
 | signoff/ | The configurations (iloburstsar.toml of kind models, cdac.toml of kind analog), the locked limits copies and the list of open items |
 | tests/ | Known-answer tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | The design review table, the design failure notes, the crossings and the layout's picture |
+| doc/ | The datasheet with its table and plots, the design review table, the design failure notes, the crossings and the bridge sweep |
 
 ## Testbench CPU time
 
