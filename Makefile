@@ -9,7 +9,7 @@ COSIM := build/cosim/sar_control_cosim.so
 GATES := build/logic/sar_control.sp
 LAYOUT := build/layout/cdac.gds
 MODEL := build/model/model_bench
-MODEL_SOURCES := $(RTL) model/sar_analog_model.sv model/model_bench.sv
+MODEL_SOURCES := $(RTL) model/sar_analog_model.sv model/sar_adc_model.sv model/model_bench.sv
 
 .PHONY: all cosim gates layout model unit-tests review-checks test convert crossings flow bridge-sweep datasheet-plots clean
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R8 came from working concrete failing cases through the architecture, against the requirements alone, before design work began. R9 to R14 came from the first working cut, read with short runs on a copy, and R15 to R19 from the change that answered them. The table keeps each finding with the fix that the design now carries and the test or run that covers it. Where the covering run is not built yet, it says so, and the item stands in signoff/pending.
+The findings R1 to R8 came from working concrete failing cases through the architecture, against the requirements alone, before design work began. R9 to R14 came from the first working cut, read with short runs on a copy, and R15 to R19 from the change that answered them. The table keeps each finding with the fix that the design now carries and the test or run that covers it. Where a covering run misses its aim, it says so, and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -41,12 +41,12 @@ The findings R1 to R8 came from working concrete failing cases through the archi
      - A planted fault of one unit missing from the LSB array moves SNDR only to about 56 dB, too close to the row to be sure of a catch.
      - The fault check may fail
      - The capacitor fault takes one unit from an MSB-array 16-unit capacitor, and the swapped driver pair sits on a bit of 64 LSB.
-     - The fault ``tests/faults/swapped_driver.patch`` (bit 6, 64 LSB) must fail function_tt. The missing-unit fault comes with the model and is not built yet.
+     - The fault ``tests/faults/swapped_driver.patch`` (bit 6, 64 LSB) must fail function_tt, and ``tests/faults/missing_unit.patch`` (one bp8 and one bn8 unit, in the schematic and the layout script together) must fail sndr on the model.
    * - R7
      - The SNDR budget understated the bridge node's INL sawtooth and the mismatch DNL at the major transitions.
      - Costs margin on the model rows
      - Cx at most 0.2 Cu with the LSB array and bridge clustered at the centre, comparator noise at most 0.3 mV rms, sampler distortion at most -70 dBc.
-     - The model at every corner with Cx at 0, at the extracted value and at twice it. Not built yet: it comes with the model.
+     - ``make bridge-sweep`` runs the model at every corner with Cx at 0, at the extracted value (4.8 fF) and at twice it, and writes SNDR and the INL sawtooth into doc/bridge_sweep.rst. SNDR stays at 58.7 dB or more at twice the extracted value.
    * - R8
      - The benches at their CPU ceilings, the planted faults and the build add up to more than the 30-minute aim of CI.
      - Risks the CI time aim
@@ -101,7 +101,7 @@ The findings R1 to R8 came from working concrete failing cases through the archi
      - The mismatch runs of wake and droop, added to the first cut's benches, push CI past its 30-minute aim.
      - Misses the CI time aim
      - Wake is cut to three conversions and droop to two judged conversions.
-     - The CPU time of each bench in the README, and the wall time that .ci/run prints.
+     - The CPU time of each bench in the README, and the wall time that .ci/run prints. The model command takes about 40 s a corner and sample at tt, inside its 90 s.
    * - R19
      - With the bridge reset open in power-down, the bridge nodes float and rise above vdd at release.
      - Forward-biases the reset switch's junction

@@ -43,34 +43,7 @@ module logic_bench;
   string      case_name;
   string      held_case;
 
-  sar_control control (
-      .clk   (clk),
-      .pd    (pd),
-      .comp  (comp),
-      .sample(sample),
-      .strobe(strobe),
-      .up    (up),
-      .dn    (dn),
-      .code  (code),
-      .valid (valid)
-  );
-
-  sar_analog_model analog (
-      .vin_p         (vin_p),
-      .vin_n         (vin_n),
-      .vin_slope     (vin_slope),
-      .sample        (sample),
-      .strobe        (strobe),
-      .up            (up),
-      .dn            (dn),
-      .comp          (comp),
-      .ready         (ready),
-      .full_scale    (full_scale),
-      .lsb           (lsb),
-      .held_input    (held_input),
-      .decisions     (decisions),
-      .decision_count(decision_count)
-  );
+  sar_adc_model converter (.*);
 
   // Run the 16 MHz clock
   initial begin

@@ -53,34 +53,7 @@ module model_bench;
   real        ramp_step;
   real        first_hold_ns;
 
-  sar_control control (
-      .clk   (clk),
-      .pd    (pd),
-      .comp  (comp),
-      .sample(sample),
-      .strobe(strobe),
-      .up    (up),
-      .dn    (dn),
-      .code  (code),
-      .valid (valid)
-  );
-
-  sar_analog_model analog (
-      .vin_p         (vin_p),
-      .vin_n         (vin_n),
-      .vin_slope     (vin_slope),
-      .sample        (sample),
-      .strobe        (strobe),
-      .up            (up),
-      .dn            (dn),
-      .comp          (comp),
-      .ready         (ready),
-      .full_scale    (full_scale),
-      .lsb           (lsb),
-      .held_input    (held_input),
-      .decisions     (decisions),
-      .decision_count(decision_count)
-  );
+  sar_adc_model converter (.*);
 
   // Run the 16 MHz clock
   initial begin
@@ -142,13 +115,13 @@ module model_bench;
     if (mode != "dc" && !$value$plusargs("out=%s", out_path)) $fatal(1, "model_bench: mode %s needs +out=FILE", mode);
     if (mode == "dc") begin
       if (!$value$plusargs("vin=%s", word)) $fatal(1, "model_bench: mode dc needs +vin=VOLTS");
-      if (!analog.is_number(word) || $sscanf(word, "%f", dc_input) != 1)
+      if (!converter.analog.is_number(word) || $sscanf(word, "%f", dc_input) != 1)
         $fatal(1, "model_bench: +vin=%s is not a number", word);
     end
     count = (mode == "sine") ? SINE_COUNT : (mode == "ramp") ? RAMP_COUNT : 1;
     if ($value$plusargs("count=%s", word)) begin
       if (mode == "sine") $fatal(1, "model_bench: the sine record is always %0d conversions", SINE_COUNT);
-      if (!analog.is_whole_number(word) || $sscanf(word, "%d", count) != 1 || count < 1)
+      if (!converter.analog.is_whole_number(word) || $sscanf(word, "%d", count) != 1 || count < 1)
         $fatal(1, "model_bench: +count=%s is not a whole number of at least 1", word);
     end
 

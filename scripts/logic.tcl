@@ -9,7 +9,7 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
 }
 
 set rtl [file join $root rtl sar_control.sv]
-set model [file join $root model sar_analog_model.sv]
+set model [list [file join $root model sar_analog_model.sv] [file join $root model sar_adc_model.sv]]
 set bench [file join $root model logic_bench.sv]
 set reset_test [file join $root model reset_test.sv]
 set params [file join $root tests cases model_ideal.params]
@@ -53,7 +53,7 @@ proc figure {log prefix name} {
     return [lindex $values 0]
 }
 
-foreach source [list $rtl $model $bench $reset_test $params] {
+foreach source [list $rtl {*}$model $bench $reset_test $params] {
     if {![file readable $source]} {
         fail "cannot read $source"
     }
@@ -65,7 +65,7 @@ set objects [file join $work logic_bench_obj]
 file delete -force $objects
 run "building the logic bench with Verilator" [file join $work logic_bench_build.log] \
     verilator --binary --timing --no-sched-zero-delay -O2 --build-jobs 1 --timescale 1ns/1ps \
-    --top-module logic_bench -I[file join $root model] -Mdir $objects -o logic_bench $rtl $model $bench
+    --top-module logic_bench -I[file join $root model] -Mdir $objects -o logic_bench $rtl {*}$model $bench
 
 # Run it with the ideal array and noise off
 set bench_log [file join $work logic_bench.log]

@@ -37,7 +37,21 @@ if {![file executable $model_binary]} {
     fail "$model_binary is not built (make all)"
 }
 
-# Run the model and return what it printed as name = value
+# Read what a log printed as name = value
+proc log_figures {log} {
+    set stream [open $log]
+    set text [read $stream]
+    close $stream
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    return $figures
+}
+
+# Run the model and return its figures
 proc run_model {name arguments} {
     global model_binary work
     set log [file join $work model_$name.log]
@@ -45,35 +59,23 @@ proc run_model {name arguments} {
     if {[catch {exec $model_binary {*}$arguments > $log 2>@ stderr} message]} {
         fail "the model's $name run failed (see $log): $message"
     }
-    set stream [open $log]
-    set text [read $stream]
-    close $stream
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> key value]} {
-            dict set figures $key $value
-        }
-    }
-    return $figures
+    return [log_figures $log]
 }
 
-# Run a project script and return what it printed as name = value
+# Run a project script and return its figures, or the reason it gave for refusing its record
 proc run_script {name arguments} {
     global root work
     set log [file join $work $name.log]
-    if {[catch {exec python3 [file join $root scripts $name.py] {*}$arguments > $log 2>@ stderr} message]} {
-        fail "scripts/$name.py failed (see $log): $message"
-    }
-    set stream [open $log]
-    set text [read $stream]
+    set errors [file join $work $name.err]
+    set refused [catch {exec python3 [file join $root scripts $name.py] {*}$arguments > $log 2> $errors}]
+    set stream [open $errors]
+    set progress [string trim [read $stream]]
     close $stream
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> key value]} {
-            dict set figures $key $value
-        }
+    puts stderr $progress
+    if {$refused} {
+        return [list 0 [lindex [split $progress \n] end]]
     }
-    return $figures
+    return [list 1 [log_figures $log]]
 }
 
 # Convert a sine near Nyquist, with its own noise seed for each sample
@@ -81,20 +83,29 @@ set sine_record [file join $work sine_codes.log]
 set sine [run_model sine [list +params=$parameter_file +mode=sine +out=$sine_record +seed=[expr {2*$seed + 1}] +noise=1]]
 set full_scale [number $sine full_scale_v model]
 set lsb [number $sine lsb_v model]
-set spectrum [run_script spectrum [list $sine_record --name code --count 4096 --bin 2011]]
+lassign [run_script spectrum [list $sine_record --name code --count 4096 --bin 2011]] read spectrum
+if {!$read} {
+    fail "scripts/spectrum.py refused the sine record: $spectrum"
+}
 
 # Convert a slow full-scale ramp for code density
 set ramp_record [file join $work ramp_codes.txt]
 set ramp [run_model ramp [list +params=$parameter_file +mode=ramp +out=$ramp_record +count=65536 +seed=[expr {2*$seed + 2}] +noise=1]]
 set start [number $ramp ramp_start_v model]
 set step [number $ramp ramp_step_v model]
-set linearity [run_script linearity [list $ramp_record --start=$start --step=$step --bits 10]]
+lassign [run_script linearity [list $ramp_record --start=$start --step=$step --bits 10]] read linearity
 
 # Print the figures
+# A ramp record that code density refuses, such as one that is not monotonic, leaves DNL, INL and
+# offset without a figure, so their rows fail while SNDR is still reported.
 puts [format "full_scale_v = %.6f" $full_scale]
 puts [format "lsb_mv = %.5f" [expr {$lsb*1e3}]]
 foreach name {sndr_db sfdr_db thd_db} {
     puts [format "%s = %.3f" $name [number $spectrum $name spectrum]]
+}
+if {!$read} {
+    puts "note: code density refused the ramp record ($linearity), so DNL, INL and offset have no figure"
+    exit 0
 }
 foreach name {dnl_max_lsb inl_max_lsb offset_lsb inl_sawtooth_rms_lsb} {
     puts [format "%s = %.4f" $name [number $linearity $name linearity]]

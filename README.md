@@ -2,7 +2,7 @@
 
 ILOBURSTSAR is a 10-bit, 1 MS/s differential SAR ADC hard IP for SKY130. It is made for a sensor readout chip that wakes on a timer, converts a short burst and goes back to sleep, so it must reach full accuracy within 2 us of leaving power-down. The input is sampled on the top plates of a split capacitive DAC, and the bottom plates use Vcm-based switching: every plate rests at Vcm, and each bit cycle moves one capacitor per side, one to VREFP and its twin to VREFN. The analog blocks are hand-written SPICE on the kit's 1.8 V devices, and the SAR control is synthesisable SystemVerilog on sky130_fd_sc_hd.
 
-Every analog block is transistors, and the whole converter converts at every corner and over mismatch. The DAC core is drawn in Magic and extracted, and every bench that holds it simulates the extraction. What is not met or not built yet is listed in `signoff/pending`.
+Every analog block is transistors, and the whole converter converts at every corner and over mismatch. The DAC core is drawn in Magic and extracted, and every bench that holds it simulates the extraction. SNDR, DNL and INL, whose records are too long for transistor runs, are judged on a real-number SystemVerilog model whose parameters come from block simulations at the same corner and mismatch sample, and the model is held to the transistors on six DC conversions. The SAR logic has a self-checking testbench around the model, a reset test in Icarus and a run of the stock OpenROAD flow. The user guide is `doc/datasheet.rst`. What is not met is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -187,5 +187,11 @@ Each bench was run once at tt with one thread, with the circuits and decks of co
 | cdac_op | 1 | 28 s | none |
 | dac_step | 1 | 41 s | none |
 | dac_weights | 1 | 4.3 s | none |
+| model | 1 | 40 s | 90 s |
+| agreement | 1 | 285 s | 240 s |
+| logic | 1 | 11 s | none |
+| flow | 1 | 145 s | none |
 
-convert is over its budget, because it needs its eight conversions, and the overrun is listed in `signoff/pending`. wake now runs three conversions and droop two judged ones, so that their mismatch runs at ss_cold and ff_hot fit in CI. The supply deck runs at a relative tolerance of 1e-3, which its averaged figures allow.
+The last four were measured the same way on commit 53685b2, three or four runs at a time (the model's block simulations take 33 s of it, the model itself under 2 s). model runs at each corner and at each of ten mismatch samples, 33 runs in all.
+
+convert and agreement are over their budgets, because they need their eight and six conversions, and the overruns are listed in `signoff/pending`. wake now runs three conversions and droop two judged ones, so that their mismatch runs at ss_cold and ff_hot fit in CI. The supply deck runs at a relative tolerance of 1e-3, which its averaged figures allow.
