@@ -139,10 +139,11 @@ def plot_wake(spec, out, corner):
             codes.append((time_us[read], round(code[read])))
     if not codes:
         raise MissingRun(f"{path} holds no conversion")
-    code_axes.step([0] + [point[0] for point in codes], [codes[0][1]] + [point[1] for point in codes],
-                   where="post", color="#c0392b")
     code_axes.plot([point[0] for point in codes], [point[1] for point in codes], "o", color="#c0392b")
-    code_axes.set_ylabel("Code")
+    for time_point, value in codes:
+        code_axes.annotate(str(value), (time_point, value), textcoords="offset points", xytext=(0, 8),
+                           ha="center", fontsize=8)
+    code_axes.set_ylabel("Code at valid")
     code_axes.set_xlabel("Time after pd falls (us)")
     for axes in (vcm_axes, code_axes):
         axes.axvline(0, color="black", linewidth=0.5)
