@@ -89,7 +89,26 @@ The table below holds every row of the specification at the corners tt (27 C, 1.
 
 SNDR is taken at -1 dBFS and 2011/4096 of the sampling rate. Comparator noise is a .noise estimate of the comparator's integration phase, because ngspice has no periodic noise analysis. Offset is untrimmed and is reported without a limit.
 
-RUN_SENTENCE
+Every figure in the table and in the plots below comes from the ``signoff run`` of ``make test`` in one ``.ci/run`` on a clean clone of commit 35eddfc, which took 1,344 s on 8 cores. ``make test`` leaves the full report in ``build/signoff/iloburstsar/spec/table.md``.
+
+The model (model/sar_adc_model.sv) runs the very RTL of the logic around a real-number model of the analog blocks. Its parameters come from four block simulations that the model bench makes at each corner and mismatch sample (scripts/blocks.tcl):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Block simulation
+   * - Nine weights and the top-plate capacitance of each side
+     - The extracted array with its plate drivers, the sampling switches held open and the comparator's input, stepped plate by plate at 10 kHz (bench/model_dac.sp)
+   * - Held error against input level and slope
+     - The circuit of the sampler's own bench, 24 holds of a -1 dBFS sine at 31/64 of the sampling rate from power-down, fitted to a cubic in level and a quadratic in level times slope (bench/model_sampler.sp)
+   * - kT/C noise
+     - kT over each side's top-plate capacitance at the corner's temperature
+   * - Comparator offset and noise
+     - A bisection of the comparator's threshold to a few microvolts, and a .noise estimate of its integration phase at that threshold (bench/model_comparator.sp)
+
+The model converts a 4096-point coherent sine for SNDR and a 65536-point ramp, 5% past each end, for DNL, INL and offset by code density. It is held to the transistors on six DC conversions at codes 200, 511, 512, 543, 544 and 800.
 
 .. include:: datasheet_table.rst
 
@@ -104,7 +123,7 @@ RUN_SENTENCE
 Power and area
 --------------
 
-POWER_PARAGRAPH
+At 1 MS/s and tt the converter draws 49.3 uA from vdd (89 uW at 1.8 V), of which 13.9 uA is the logic, in bench supply with the synthesised logic on kit transistors. The references draw 2.29 uA together and the bias pin 5 uA. In power-down with the clock stopped it draws 0.023 uA at tt, 0.0025 uA at ss_cold and 4.06 uA at ff_hot (bench powerdown). The Vcm buffer's wake source draws a few hundred microamperes for about 0.2 us after release.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +136,7 @@ POWER_PARAGRAPH
      - 10,110
      - drawn, 123.6 x 81.8 um
    * - SAR logic, placed and routed
-     - FLOW_AREA
+     - 4,421
      - stock flow on sky130hd
    * - Reference decoupling, 2 x 12.6 pF MIM
      - 12,600
@@ -129,7 +148,7 @@ POWER_PARAGRAPH
      - about 2,000
      - estimate from the schematic's devices
 
-The DAC core is the only drawn block.
+The whole converter comes to about 33,000 um2 (0.033 mm2). The DAC core is the only drawn analog block, and the logic's area is the die of the stock flow.
 
 .. figure:: cdac_layout.png
 
@@ -140,4 +159,7 @@ Known limitations
 
 The items below are measured and open. Each is listed in ``signoff/pending`` with its figures.
 
-LIMITATIONS
+* vcm sits up to 8.8 mV from vcm_ref over ten mismatch seeds (bench vcm_op), against a design target of 5 mV. The droop rows still hold with this offset, at 1.05 mV or less against 1.2 mV.
+* The bootstrap's charge and pass devices see 1.986 V across their oxide at ff_hot for tens of picoseconds at each track start (bench sampler_sine), 6 mV above the highest supply.
+* The comparator's offset is 7.3 to 7.7 mV sigma over ten seeds at each corner (bench model), and its .noise estimate reaches 392 uV rms at ff_hot, against design targets of 5 mV and 300 uV. SNDR, DNL and INL hold their rows with both. The offset row is taken without mismatch. Over the mismatch set the converter's offset spans -5.8 to +5.1 LSB (bench model), nearly all of it the comparator's, so trim it in the system if you need a smaller one.
+* The Vcm buffer's wake source peaks at 286 to 467 uA over ten seeds, against a design target of 150 uA. Allow for it in the supply's decoupling.

@@ -59,10 +59,16 @@ The release of pd is synchronised to clk by two flip-flops, and the count resume
 
 ## Results
 
-Every figure below comes from the `signoff run` of `make test` in one `.ci/run` on a clean clone of commit 1198883 (ss_cold is ss, 1.62 V and -40 C with high resistors and capacitors, ff_hot is ff, 1.98 V and 85 C with low ones). The analog blocks are schematic, with the extracted DAC core in place of spice/cdac.sp in every bench. The logic is the Verilator model except in supply and powerdown, where it is the synthesised netlist on kit transistors. The full report is in `build/signoff/iloburstsar/spec/table.md` after `make test`.
+Every figure below comes from the `signoff run` of `make test` in one `.ci/run` on a clean clone of commit 35eddfc (ss_cold is ss, 1.62 V and -40 C with high resistors and capacitors, ff_hot is ff, 1.98 V and 85 C with low ones). The transistor rows simulate the schematic blocks with the extracted DAC core in place of spice/cdac.sp, and the logic is the Verilator model except in supply and powerdown, where it is the synthesised netlist on kit transistors. The model rows come from the real-number model, with parameters from block simulations at the same corner and sample. The datasheet, `doc/datasheet.rst`, gives every row of the specification with its min, typical and max, its bench and its source, and the full report is in `build/signoff/iloburstsar/spec/table.md` after `make test`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
+| SNDR at -1 dBFS near Nyquist, model (dB) | at least 56 | 59.82 | 60.17 | 59.30 | model |
+| Peak DNL over ten mismatch samples, model (LSB) | at most 0.8 | 0.28 | 0.24 | 0.34 | model |
+| Peak INL over ten mismatch samples, model (LSB) | at most 1.0 | 0.43 | 0.38 | 0.43 | model |
+| Offset, untrimmed, model (LSB) | reported | -0.066 | -0.066 | -0.049 | model |
+| Comparator noise, rms, .noise estimate (uV) | reported | 297 | 225 | 387 | model |
+| Model against transistors on six DC conversions (LSB) | at most 1 | 0 | 0 | 0 | agreement |
 | DC conversions against their fitted line (LSB) | at most 1.5 | 0.22 | 0.52 | 0.76 | convert |
 | Fitted gain of those conversions | none | 1.023 | 1.019 | 1.026 | convert |
 | First conversion after wake against the settled code (LSB) | at most 2 | 0 | 0 | 0 | wake |
@@ -83,8 +89,11 @@ Every figure below comes from the `signoff run` of `make test` in one `.ci/run` 
 | SNDR of the sampling network alone (dB) | at least 70 | 94.5 | 91.2 | 95.4 | sampler_sine |
 | Peak gate-to-terminal voltage on the boosted node (V) | at most 1.98 | 1.81 | 1.63 | 1.986 (open) | sampler_sine |
 | Hold drift over 600 ns at ff, 1.62 V, 85 C (LSB) | at most 0.25 | | | 0.044 | sampler |
+| Failed checks of the logic testbench around the model | 0 | 0 | | | logic |
+| Outputs unknown after reset in Icarus | 0 | 0 | | | logic |
+| Route violations, and worst setup and hold slack at the slow and fast Liberty corners with 5% derate (ns) | 0, at least 0 | 0, 1.50, 0.112 | | | flow |
 
-Rows without a limit of the specification (the sampler, the Vcm buffer's first hold, offset and start-up) are the project's own, from the plan's budgets. The two marked open are listed in `signoff/pending` with the attempts made. SNDR, DNL, INL, offset and comparator noise are rows of the real-number model, which is not built yet, so they have no figure here.
+Rows of the sampler and of the Vcm buffer's first hold, offset and start-up are the project's own, from the plan's budgets. The two marked open are listed in `signoff/pending` with the attempts made. Comparator noise is a .noise estimate of the comparator's integration phase, because ngspice has no periodic noise analysis. The four planted faults of the converter (a swapped driver pair, a dead Vcm buffer, a missing MSB-array unit and a slip in the SAR register's bit order) each fail their row in the same run. The model's SNDR and INL sawtooth with the bridge parasitic at zero, at its extracted value and at twice it are in `doc/bridge_sweep.rst`.
 
 The DAC core is judged on its own by `signoff run signoff/cdac.toml` in the same run: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match of 144 devices and 23 ports, 123.6 x 81.8 um, and the extracted array's binary weights through the converter's own plate drivers.
 
@@ -128,7 +137,7 @@ Run the tests, which build everything from source, run the known-answer tests of
 
     make test
 
-`.ci/run` does the same from a clean clone and prints the open items and its own wall time (1,676 s on 8 cores for the run above).
+`.ci/run` does the same from a clean clone and prints the open items and its own wall time (1,344 s on 8 cores for the run above).
 
 Run each block's shortest bench at the four crossings of the specification's ranges, outside the tests (about 30 CPU-minutes):
 
@@ -192,6 +201,6 @@ Each bench was run once at tt with one thread, with the circuits and decks of co
 | logic | 1 | 11 s | none |
 | flow | 1 | 145 s | none |
 
-The last four were measured the same way on commit 53685b2, three or four runs at a time (the model's block simulations take 33 s of it, the model itself under 2 s). model runs at each corner and at each of ten mismatch samples, 33 runs in all.
+The last four were measured with `/usr/bin/time` on `signoff sim` at tt, three or four runs at a time, on the working tree just before commit 53685b2. The model's block simulations take about 33 s of model's 40 s and the model itself under 2 s. model runs at each corner and at each of ten mismatch samples, 33 runs in all.
 
 convert and agreement are over their budgets, because they need their eight and six conversions, and the overruns are listed in `signoff/pending`. wake now runs three conversions and droop two judged ones, so that their mismatch runs at ss_cold and ff_hot fit in CI. The supply deck runs at a relative tolerance of 1e-3, which its averaged figures allow.
