@@ -121,6 +121,42 @@ proc make_deck {name overrides} {
     return $deck
 }
 
+# Read a file whole
+proc read_file {path} {
+    if {[catch {open $path} stream]} {
+        fail "cannot read $path"
+    }
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
+# Collect what a run printed as name = value
+proc printed_figures {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.+?)\s*$} $line -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    return $figures
+}
+
+# Run the model's testbench and return its log's text
+proc run_model {name arguments} {
+    global root work
+    set binary [file join $root build model model_bench]
+    if {![file executable $binary]} {
+        fail "$binary is not built (make all)"
+    }
+    set log [file join $work model_$name.log]
+    say "running the model, $name"
+    if {[catch {exec $binary {*}$arguments > $log 2>@ stderr} message]} {
+        fail "the model's $name run failed (see $log): $message"
+    }
+    return [read_file $log]
+}
+
 # Run a deck and return what it printed as name = value
 proc run_deck {name {overrides {}}} {
     global work
@@ -131,22 +167,14 @@ proc run_deck {name {overrides {}}} {
     if {[catch {exec ngspice -b $deck >& $log} message]} {
         fail "ngspice failed on $name (see $log): [lindex [split $message \n] 0]"
     }
-    set stream [open $log]
-    set text [read $stream]
-    close $stream
+    set text [read_file $log]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)\b} $line]} {
             fail "ngspice reported '$line' on $name (see $log)"
         }
     }
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.+?)\s*$} $line -> key value]} {
-            dict set figures $key $value
-        }
-    }
     say "$name took [expr {([clock milliseconds] - $started)/1000.0}] s"
-    return $figures
+    return [printed_figures $text]
 }
 
 proc number {figures key source} {

@@ -32,36 +32,6 @@ close $stream
 
 set parameter_file [block_parameters $bridge_scale]
 
-set model_binary [file join $root build model model_bench]
-if {![file executable $model_binary]} {
-    fail "$model_binary is not built (make all)"
-}
-
-# Read what a log printed as name = value
-proc log_figures {log} {
-    set stream [open $log]
-    set text [read $stream]
-    close $stream
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> key value]} {
-            dict set figures $key $value
-        }
-    }
-    return $figures
-}
-
-# Run the model and return its figures
-proc run_model {name arguments} {
-    global model_binary work
-    set log [file join $work model_$name.log]
-    say "running the model, $name"
-    if {[catch {exec $model_binary {*}$arguments > $log 2>@ stderr} message]} {
-        fail "the model's $name run failed (see $log): $message"
-    }
-    return [log_figures $log]
-}
-
 # Run a project script and return its figures, or the reason it gave for refusing its record
 proc run_script {name arguments} {
     global root work
@@ -75,12 +45,12 @@ proc run_script {name arguments} {
     if {$refused} {
         return [list 0 [lindex [split $progress \n] end]]
     }
-    return [list 1 [log_figures $log]]
+    return [list 1 [printed_figures [read_file $log]]]
 }
 
 # Convert a sine near Nyquist, with its own noise seed for each sample
 set sine_record [file join $work sine_codes.log]
-set sine [run_model sine [list +params=$parameter_file +mode=sine +out=$sine_record +seed=[expr {2*$seed + 1}] +noise=1]]
+set sine [printed_figures [run_model sine [list +params=$parameter_file +mode=sine +out=$sine_record +seed=[expr {2*$seed + 1}] +noise=1]]]
 set full_scale [number $sine full_scale_v model]
 set lsb [number $sine lsb_v model]
 lassign [run_script spectrum [list $sine_record --name code --count 4096 --bin 2011]] read spectrum
@@ -90,7 +60,7 @@ if {!$read} {
 
 # Convert a slow full-scale ramp for code density
 set ramp_record [file join $work ramp_codes.txt]
-set ramp [run_model ramp [list +params=$parameter_file +mode=ramp +out=$ramp_record +count=65536 +seed=[expr {2*$seed + 2}] +noise=1]]
+set ramp [printed_figures [run_model ramp [list +params=$parameter_file +mode=ramp +out=$ramp_record +count=65536 +seed=[expr {2*$seed + 2}] +noise=1]]]
 set start [number $ramp ramp_start_v model]
 set step [number $ramp ramp_step_v model]
 lassign [run_script linearity [list $ramp_record --start=$start --step=$step --bits 10]] read linearity
