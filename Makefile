@@ -31,8 +31,8 @@ build/logic/sar_control_gates.v: $(RTL) flow/synth.tcl
 	mkdir -p build/logic
 	LIBERTY=$(LIBERTY) TMPDIR=/tmp yosys -q -l build/logic/synth.log -c flow/synth.tcl > /dev/null
 
-$(GATES): build/logic/sar_control_gates.v scripts/gates_to_spice.tcl
-	tclsh scripts/gates_to_spice.tcl $< $(KIT_CELLS) sar_control $@
+$(GATES): build/logic/sar_control_gates.v flow/gates_to_spice.tcl
+	tclsh flow/gates_to_spice.tcl $< $(KIT_CELLS) sar_control $@
 
 layout: $(LAYOUT)
 model: $(MODEL)
@@ -46,7 +46,7 @@ $(LAYOUT): layout/cdac.tcl
 
 # Build the real-number model and its testbench
 # sar_control.sv carries no timescale, so Verilator is given the model's own.
-$(MODEL): $(MODEL_SOURCES) model/random.svh
+$(MODEL): $(MODEL_SOURCES) model/random.svh model/parameter_file.svh
 	rm -rf build/model && mkdir -p build/model
 	verilator --binary --timing -O2 --build-jobs 1 --timescale 1ns/1ps --top-module model_bench -Imodel \
 		-Mdir build/model/obj -o ../model_bench $(MODEL_SOURCES) > build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log; exit 1; }
@@ -64,7 +64,7 @@ test: all unit-tests
 LOOP_LOGS := $(foreach bench,vcm_loop vcm_replica_loop,$(foreach corner,tt ss_cold ff_hot,build/signoff/iloburstsar/spec/$(bench)/$(corner)/run.log))
 review-checks: all
 	signoff sim signoff/iloburstsar.toml cdac_op --corner tt
-	python3 scripts/op_check.py build/signoff/iloburstsar.sim.cdac_op/spec/cdac_op/tt/run.log \
+	python3 analysis/op_check.py build/signoff/iloburstsar.sim.cdac_op/spec/cdac_op/tt/run.log \
 		build/signoff/iloburstsar/spec/convert/tt/run.log $(LOOP_LOGS)
 
 # Convert the default inputs at typical and print the codes
@@ -73,7 +73,7 @@ convert: all
 
 # Run each block's shortest bench at the crossings of the specification's ranges, outside the tests
 crossings: all
-	tclsh scripts/crossings.tcl
+	tclsh bench/crossings.tcl
 
 # Run the stock OpenROAD flow on the logic and print its figures
 flow:
@@ -81,12 +81,12 @@ flow:
 
 # Run the model at every corner with the bridge parasitic at 0, 1 and 2 times its extracted value
 bridge-sweep: all
-	tclsh scripts/bridge_sweep.tcl
+	tclsh model/bridge_sweep.tcl
 
 # Draw the datasheet's plots from the run folders of make test
 datasheet-plots:
-	python3 scripts/datasheet_plots.py
-	$(PYTHON_EXE) scripts/layout_png.py
+	python3 doc/datasheet_plots.py
+	$(PYTHON_EXE) doc/layout_png.py
 
 clean:
 	rm -rf build

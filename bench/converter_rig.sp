@@ -25,6 +25,11 @@ Ibias bias_supply ibias 5u
 * Pins driven through their source impedance
 Rclk clk_source clk_in 50
 Rpd pd_source pd_in 50
+Rrst_n rst_n_source rst_n_in 50
+
+* Power-on reset
+* rst_n is held low for the first 10 ns, with pd high, and then stays high.
+Vrst_n rst_n_source 0 PWL(0 0 10n 0 10.3n {vdd})
 Rvin_p vin_p_source vin_p 100
 Rvin_n vin_n_source vin_n 100
 
@@ -33,7 +38,7 @@ Xanalog vin_p vin_n vrefp vrefn vcm_ref ibias pd sample strobe
 + up8 up7 up6 up5 up4 up3 up2 up1 up0
 + dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + comp vcm vdd 0 sar_analog
-Xlogic clk_in pd_in comp pd sample strobe
+Xlogic clk_in pd_in rst_n_in comp pd sample strobe
 + up8 up7 up6 up5 up4 up3 up2 up1 up0
 + dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid vdd_logic 0 sar_logic

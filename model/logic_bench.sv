@@ -45,6 +45,8 @@ module logic_bench;
 
   sar_adc_model converter (.*);
 
+`include "parameter_file.svh"
+
   // Run the 16 MHz clock
   initial begin
     clk = 0;
@@ -191,6 +193,7 @@ module logic_bench;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (!$value$plusargs("code_tolerance=%d", code_tolerance)) code_tolerance = 0;
     random_state = seed ^ 64'h5a5a5a5a5a5a5a5a;
+    load_model();
     wait (ready);
     $display("logic_bench: lsb %.4f mV, code tolerance %0d", 1e3 * lsb, code_tolerance);
 

@@ -55,6 +55,8 @@ module model_bench;
 
   sar_adc_model converter (.*);
 
+`include "parameter_file.svh"
+
   // Run the 16 MHz clock
   initial begin
     clk = 0;
@@ -115,16 +117,17 @@ module model_bench;
     if (mode != "dc" && !$value$plusargs("out=%s", out_path)) $fatal(1, "model_bench: mode %s needs +out=FILE", mode);
     if (mode == "dc") begin
       if (!$value$plusargs("vin=%s", word)) $fatal(1, "model_bench: mode dc needs +vin=VOLTS");
-      if (!converter.analog.is_number(word) || $sscanf(word, "%f", dc_input) != 1)
+      if (!is_number(word) || $sscanf(word, "%f", dc_input) != 1)
         $fatal(1, "model_bench: +vin=%s is not a number", word);
     end
     count = (mode == "sine") ? SINE_COUNT : (mode == "ramp") ? RAMP_COUNT : 1;
     if ($value$plusargs("count=%s", word)) begin
       if (mode == "sine") $fatal(1, "model_bench: the sine record is always %0d conversions", SINE_COUNT);
-      if (!converter.analog.is_whole_number(word) || $sscanf(word, "%d", count) != 1 || count < 1)
+      if (!is_whole_number(word) || $sscanf(word, "%d", count) != 1 || count < 1)
         $fatal(1, "model_bench: +count=%s is not a whole number of at least 1", word);
     end
 
+    load_model();
     wait (ready);
 
     // Set up the stimulus

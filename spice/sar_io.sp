@@ -1,6 +1,6 @@
 * Logic interface cells
 
-.subckt sar_io clk_in pd_in comp clk_l pd_l comp_l pd sample_l strobe_l
+.subckt sar_io clk_in pd_in rst_n_in comp clk_l pd_l rst_n_l comp_l pd sample_l strobe_l
 + up_l8 up_l7 up_l6 up_l5 up_l4 up_l3 up_l2 up_l1 up_l0
 + dn_l8 dn_l7 dn_l6 dn_l5 dn_l4 dn_l3 dn_l2 dn_l1 dn_l0
 + sample strobe
@@ -11,6 +11,7 @@
 * Pins into the logic
 Xclk_buffer clk_in vss vss vdd vdd clk_l sky130_fd_sc_hd__clkbuf_2
 Xpd_buffer pd_in vss vss vdd vdd pd_l sky130_fd_sc_hd__buf_2
+Xrst_buffer rst_n_in vss vss vdd vdd rst_n_l sky130_fd_sc_hd__buf_2
 Xcomp_buffer comp vss vss vdd vdd comp_l sky130_fd_sc_hd__buf_1
 
 * Power-down to the Vcm buffer

@@ -8,7 +8,7 @@ import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BLOCKS = ROOT / "scripts" / "blocks.tcl"
+BLOCKS = ROOT / "model" / "blocks.tcl"
 CASES = ROOT / "tests" / "cases"
 HEADER = CASES / "blocks_header.sp"
 NETLIST = CASES / "blocks_netlist.sp"

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "analysis"))
 import linearity  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"

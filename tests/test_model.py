@@ -11,7 +11,7 @@ MODEL = ROOT / "build" / "model" / "model_bench"
 CASES = ROOT / "tests" / "cases"
 IDEAL = CASES / "model_ideal.params"
 
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "analysis"))
 import spectrum  # noqa: E402
 
 

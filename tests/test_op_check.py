@@ -5,7 +5,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "analysis"))
 import op_check  # noqa: E402
 
 CLEAN = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nbridge_p_v = 9.0e-01\n"

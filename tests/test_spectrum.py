@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "analysis"))
 import spectrum  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"

@@ -14,7 +14,7 @@ set crossings {
 # Shortest bench of each block, the figures that are recorded, and the script that reads its log
 set benches {
     {signoff/iloburstsar.toml sampler_sine {sndr_db sfdr_db thd_db first_hold_error_lsb boost_oxide_max_v}
-        {python3 scripts/spectrum.py LOG --lsb 2.23e-3}}
+        {python3 analysis/spectrum.py LOG --lsb 2.23e-3}}
     {signoff/cdac.toml dac_weights {carry_dnl_max_lsb top_bridge_coupling_ff lsb_line_top_coupling_ff}}
     {signoff/iloburstsar.toml dac_step {msb_settle_error_mv}}
     {signoff/iloburstsar.toml comparator {wrong_decisions decide_ns kickback_diff_mv cin_ff}}

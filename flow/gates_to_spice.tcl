@@ -161,7 +161,7 @@ if {$count == 0} {
 
 set channel [open $out_path w]
 puts $channel "* Synthesised $module_name on kit cells"
-puts $channel "* Generated from $verilog_path by scripts/gates_to_spice.tcl (make gates); do not edit."
+puts $channel "* Generated from $verilog_path by flow/gates_to_spice.tcl (make gates); do not edit."
 puts $channel ".subckt $module_name [join $ports] vdd vss"
 puts $channel [join $lines "\n"]
 puts $channel ".ends $module_name"

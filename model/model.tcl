@@ -37,7 +37,7 @@ proc run_script {name arguments} {
     global root work
     set log [file join $work $name.log]
     set errors [file join $work $name.err]
-    set refused [catch {exec python3 [file join $root scripts $name.py] {*}$arguments > $log 2> $errors}]
+    set refused [catch {exec python3 [file join $root analysis $name.py] {*}$arguments > $log 2> $errors}]
     set stream [open $errors]
     set progress [string trim [read $stream]]
     close $stream
@@ -55,7 +55,7 @@ set full_scale [number $sine full_scale_v model]
 set lsb [number $sine lsb_v model]
 lassign [run_script spectrum [list $sine_record --name code --count 4096 --bin 2011]] read spectrum
 if {!$read} {
-    fail "scripts/spectrum.py refused the sine record: $spectrum"
+    fail "analysis/spectrum.py refused the sine record: $spectrum"
 }
 
 # Convert a slow full-scale ramp for code density

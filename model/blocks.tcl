@@ -354,7 +354,7 @@ proc block_parameters {bridge_scale} {
     set parameter_file [file join $work model.params]
     set stream [open $parameter_file w]
     puts $stream "# Model parameters from the block simulations of corner [environment SIGNOFF_CORNER], seed $seed"
-    puts $stream "# Written by scripts/blocks.tcl"
+    puts $stream "# Written by model/blocks.tcl"
     dict for {name value} $parameters {
         puts $stream "$name = $value"
     }

@@ -3,7 +3,7 @@
 
 # Generates doc/model_spectrum.png, doc/model_linearity.png and doc/wake.png from
 # build/signoff/iloburstsar/spec after `make test`; doc/cdac_layout.png comes from
-# scripts/layout_png.py.
+# doc/layout_png.py.
 
 import argparse
 import glob
@@ -18,7 +18,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "analysis"))
 import linearity  # noqa: E402
 import spectrum  # noqa: E402
 
