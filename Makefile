@@ -67,9 +67,10 @@ review-checks: all
 	python3 analysis/op_check.py build/signoff/iloburstsar.sim.cdac_op/spec/cdac_op/tt/run.log \
 		build/signoff/iloburstsar/spec/convert/tt/run.log $(LOOP_LOGS)
 
-# Convert the default inputs at typical and print the codes
+# Convert the default inputs at typical and print them against the ideal converter
 convert: all
 	signoff sim signoff/iloburstsar.toml convert --corner tt
+	python3 analysis/line_fit.py --table build/signoff/iloburstsar.sim.convert/spec/convert/tt/run.log
 
 # Run each block's shortest bench at the crossings of the specification's ranges, outside the tests
 crossings: all

@@ -9,7 +9,8 @@ import sys
 import numpy as np
 
 BITS = 10
-SAWTOOTH_PERIOD = 32
+# Carry of the LSB array, whose plates 0 to 3 move 1 to 8 codes
+SAWTOOTH_PERIOD = 16
 MIN_MEAN_HITS = 4
 MAX_DROP = 3
 CODE_LINE = re.compile(r"^\s*code_(\d+)\s*=\s*(\S+)\s*$")

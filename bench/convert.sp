@@ -57,6 +57,8 @@ tran 0.5n 8.96u 0 2n
 * Read the code at each valid
 let validn = v(valid)/v(vdd)
 let lsb_ideal = 2*(vrefp - vrefn)/1024
+let ideal_lsb_mv = 1e3*lsb_ideal
+print ideal_lsb_mv
 let index = 1
 repeat 8
   let rise = index + 1

@@ -31,7 +31,7 @@ Xload comp 0 0 vdd_logic vdd_logic comp_buffered sky130_fd_sc_hd__buf_1
 * Held copy at the evaluation point
 * This is a .noise estimate, because ngspice has no periodic noise analysis and its devices are silent
 * in transient. The copy has strobe high and both inputs at 0.9 V, its drains held at the mean drain
-* level of the integration phase and its out nodes at 0 V, so the input pair is in saturation and the
+* level of each integration window and its out nodes at 0 V, so the input pair is in saturation and the
 * latch is off. The difference of the two drain currents is the output. Both inputs come straight
 * from sources so that only the comparator's own noise is counted, and the latch devices' noise is
 * left out.
@@ -53,8 +53,14 @@ Hsense_n noise_out sense_mid Vsense_n -1k
 Xreplica vtp_gate vtp_gate vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Ireplica vtp_gate 0 0.667u
 
+* Latch nfet onset at 100 nA times W/L
+* The latch nfets have their gates and drains on the out nodes, still at vdd, so they start to conduct
+* when the drain nodes fall to vdd - Vtn, with the body effect of a source near 1 V.
+Xreplica_n vdd vdd vtn_source 0 sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Ireplica_n vtn_source 0 0.667u
+
 .control
-save v(comp) v(strobe) v(xdut.out_p) v(xdut.out_n) v(xdut.drain_p) v(xdut.drain_n) v(vtp_gate)
+save v(comp) v(strobe) v(xdut.out_p) v(xdut.out_n) v(xdut.drain_p) v(xdut.drain_n) v(vtp_gate) v(vtn_source)
 let half = vdd/2
 
 * Bisect the decision threshold
@@ -102,7 +108,9 @@ print comparator_offset_v threshold_step_uv
 * T runs from strobe 50% until the common mode of the out nodes falls to vdd - |Vtp|, where the latch
 * pfets start to conduct. Balancing the input on the threshold keeps both out nodes falling together
 * under mismatch, where a fixed input would let the latch take one side early. The noise is
-* integrated from 1 MHz, one conversion, to 1/(2 T), the noise bandwidth of an integration over T.
+* integrated from 244 Hz, one over a record of 4096 conversions, so that flicker noise is counted,
+* to 1/(2 T), the noise bandwidth of an integration over T. The pessimistic figure ends T earlier,
+* when the drain nodes' common mode reaches the latch nfets' onset.
 echo "model_comparator: integration time"
 let input = bounds[1] + 0.22m
 alter vinput_p dc = 0.9+input/2
@@ -111,25 +119,46 @@ tran 5p 40n 0 10p
 let out_common = (v(xdut.out_p) + v(xdut.out_n))/2
 let drain_common = (v(xdut.drain_p) + v(xdut.drain_n))/2
 meas tran vtp_level find v(vtp_gate) at=10n
+meas tran vtn_level find v(vtn_source) at=10n
 meas tran strobe_edge when v(strobe)=$&half rise=1
 meas tran integration_end when out_common=$&vtp_level fall=1
+meas tran nfet_end when drain_common=$&vtn_level fall=1
 meas tran drain_mean avg drain_common from=$&strobe_edge to=$&integration_end
+meas tran drain_mean_nfet avg drain_common from=$&strobe_edge to=$&nfet_end
 let integration_ns = (integration_end - strobe_edge)*1e9
-let noise_bandwidth = 1/(2*integration_ns*1e-9)
-let bandwidth_ghz = noise_bandwidth/1e9
+let integration_nfet_ns = (nfet_end - strobe_edge)*1e9
+if (integration_nfet_ns <= 0) | (integration_nfet_ns >= integration_ns)
+  echo "note: the latch nfets' onset does not fall between strobe and the latch pfets' onset"
+  quit 1
+end
+let noise_low_hz = 1e6/4096
+let noise_high_hz = 1/(2*integration_ns*1e-9)
+let noise_nfet_high_hz = 1/(2*integration_nfet_ns*1e-9)
+let noise_high_mhz = noise_high_hz/1e6
+let noise_nfet_high_mhz = noise_nfet_high_hz/1e6
 let vtp_v = vdd - vtp_level
-set noise_bandwidth = $&noise_bandwidth
+let vtn_v = vdd - vtn_level
+set noise_low = $&noise_low_hz
+set noise_high = $&noise_high_hz
+set noise_nfet_high = $&noise_nfet_high_hz
 set drain_mean = $&drain_mean
-print vtp_v drain_mean integration_ns bandwidth_ghz
+set drain_mean_nfet = $&drain_mean_nfet
+print vtp_v vtn_v drain_mean drain_mean_nfet integration_ns integration_nfet_ns
+print noise_low_hz noise_high_mhz noise_nfet_high_mhz
 destroy
 delete all
 
-* Integrate the input-referred noise
+* Integrate the input-referred noise over both windows
 alter vdrain_p dc = $drain_mean
 alter vdrain_n dc = $drain_mean
-noise v(noise_out) vnoise_p dec 20 1meg $noise_bandwidth
+noise v(noise_out) vnoise_p dec 20 $noise_low $noise_high
 let comparator_noise_uv = inoise_total*1e6
 print comparator_noise_uv
+alter vdrain_p dc = $drain_mean_nfet
+alter vdrain_n dc = $drain_mean_nfet
+noise v(noise_out) vnoise_p dec 20 $noise_low $noise_nfet_high
+let comparator_noise_nfet_uv = inoise_total*1e6
+print comparator_noise_nfet_uv
 .endc
 
 .end

@@ -24,6 +24,14 @@ SOURCES = {
 }
 TRANSISTORS = "schematic, extracted array"
 
+# Reported figures that no row holds, read from each corner's logs
+LOGGED = (
+    ("convert.gain_error_lsb", "LSB",
+     "Gain error of the DC conversions, the fitted line's span over the full-scale input less 1024 codes (transistors)"),
+    ("convert.offset_error_lsb", "LSB",
+     "Offset error of the DC conversions, the fitted line at zero input less code 511.5 (transistors)"),
+)
+
 
 class BadRun(Exception):
     pass
@@ -48,11 +56,10 @@ def read_values(path):
     return values
 
 
-def nominal_tt(spec_folder, spec):
-    """The row's figure from its bench's nominal tt run, for rows judged only over mismatch."""
-    bench, figure = spec["figure"].split(".")
-    folder = os.path.join(spec_folder, bench, "tt")
-    for log in ("command.log", "run.log"):
+def logged_figure(spec_folder, bench, figure, corner):
+    """A figure as its bench's run at one corner printed it, or None."""
+    folder = os.path.join(spec_folder, bench, corner)
+    for log in ("command.log", "run.log", "post.log"):
         path = os.path.join(folder, log)
         if not os.path.exists(path):
             continue
@@ -60,8 +67,17 @@ def nominal_tt(spec_folder, spec):
             for line in stream:
                 match = re.match(rf"^\s*{figure}\s*=\s*(\S+)\s*$", line)
                 if match:
-                    return float(match.group(1))
+                    try:
+                        return float(match.group(1))
+                    except ValueError:
+                        raise BadRun(f"{path}: {figure} = {match.group(1)!r} is not a number") from None
     return None
+
+
+def nominal_tt(spec_folder, spec):
+    """The row's figure from its bench's nominal tt run, for rows judged only over mismatch."""
+    bench, figure = spec["figure"].split(".")
+    return logged_figure(spec_folder, bench, figure, "tt")
 
 
 def limit_text(spec):
@@ -95,6 +111,7 @@ def table(values, limits, spec_folder):
         "     - Bench",
         "     - Source",
     ]
+    rows = []
     for spec in limits["spec"]:
         name = spec["name"]
         found = values.get(name)
@@ -108,7 +125,7 @@ def table(values, limits, spec_folder):
                 raise BadRun(f"no nominal tt figure for row {name}")
             typical = [nominal]
         bench = spec["figure"].split(".")[0]
-        lines += [
+        rows.append((bench, [
             f"   * - {spec['about']}",
             f"     - {limit_text(spec)}",
             f"     - {number(min(numbers))}",
@@ -117,7 +134,31 @@ def table(values, limits, spec_folder):
             f"     - {spec.get('unit', '')}",
             f"     - {bench}",
             f"     - {SOURCES.get(bench, TRANSISTORS)}",
-        ]
+        ]))
+
+    # Place each logged figure after the last row of its bench
+    for key, unit, about in LOGGED:
+        bench, figure = key.split(".")
+        found = {}
+        for corner in CORNERS:
+            found[corner] = logged_figure(spec_folder, bench, figure, corner)
+            if found[corner] is None:
+                raise BadRun(f"the {bench} run at {corner} printed no {figure}")
+        numbers = list(found.values())
+        row = (bench, [
+            f"   * - {about}",
+            "     - reported",
+            f"     - {number(min(numbers))}",
+            f"     - {number(found['tt'])}",
+            f"     - {number(max(numbers))}",
+            f"     - {unit}",
+            f"     - {bench}",
+            f"     - {SOURCES.get(bench, TRANSISTORS)}",
+        ])
+        places = [index for index, (owner, _) in enumerate(rows) if owner == bench]
+        rows.insert(places[-1] + 1 if places else len(rows), row)
+    for _, text in rows:
+        lines += text
     return lines
 
 
@@ -137,7 +178,7 @@ def main(argv):
         return 1
     with open(options.out, "w") as stream:
         stream.write("\n".join(lines) + "\n")
-    say(f"wrote {options.out} ({len(limits['spec'])} rows)")
+    say(f"wrote {options.out} ({len(limits['spec']) + len(LOGGED)} rows)")
     return 0
 
 

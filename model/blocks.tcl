@@ -349,6 +349,14 @@ proc block_parameters {bridge_scale} {
         fail "comparator_noise_uv = $noise_uv is outside 0 to 5000"
     }
     dict set parameters comparator_noise_v [expr {$noise_uv*1e-6}]
+    set noise_nfet_uv [number $comparator comparator_noise_nfet_uv model_comparator]
+    if {$noise_nfet_uv < $noise_uv || $noise_nfet_uv > 5000} {
+        fail "comparator_noise_nfet_uv = $noise_nfet_uv is outside $noise_uv to 5000"
+    }
+    set noise_window {}
+    foreach name {noise_low_hz noise_high_mhz noise_nfet_high_mhz} {
+        lappend noise_window [number $comparator $name model_comparator]
+    }
 
     # Write the model's parameters
     set parameter_file [file join $work model.params]
@@ -369,5 +377,9 @@ proc block_parameters {bridge_scale} {
     puts [format "ktc_noise_uv = %.2f" [expr {[dict get $parameters ktc_noise_v]*1e6}]]
     puts [format "comparator_offset_mv = %.4f" [expr {[dict get $parameters comparator_offset_v]*1e3}]]
     puts [format "comparator_noise_uv = %.2f" $noise_uv]
+    puts [format "comparator_noise_nfet_uv = %.2f" $noise_nfet_uv]
+    foreach name {low_hz high_mhz nfet_high_mhz} value $noise_window {
+        puts [format "comparator_noise_%s = %.2f" $name $value]
+    }
     return $parameter_file
 }

@@ -106,7 +106,7 @@ lappend lines "These figures come from the model, run by \`\`make bridge-sweep\`
 lappend lines "The model was run at each corner, nominal devices, with the bridge-node parasitic at zero, at"
 lappend lines "the extracted value and at twice it. The extra capacitance is placed from each bridge node to"
 lappend lines "vss in the array deck of the model's block simulations, so the nine weights move with it."
-lappend lines "The INL sawtooth is the rms of the INL averaged over codes folded with the 32-code period of the"
+lappend lines "The INL sawtooth is the rms of the INL averaged over codes folded with the 16-code period of the"
 lappend lines "LSB-array carry. DNL and INL come from one nominal ramp at each corner, not from the mismatch set."
 lappend lines ""
 lappend lines ".. list-table::"

@@ -37,6 +37,12 @@ def centred_start(counts, step=STEP, shift_widths=0.0):
     return -(below - 0.5) * step + shift_widths * width
 
 
+def square_wave(transitions):
+    """Lateness of 2 samples at phases 4 to 11 of 32 and of -2 at phases 20 to 27."""
+    phases = transitions % 32
+    return np.select([(phases >= 4) & (phases < 12), (phases >= 20) & (phases < 28)], [2, -2], 0)
+
+
 def run(path, *options):
     out, err = io.StringIO(), io.StringIO()
     with redirect_stdout(out), redirect_stderr(err):
@@ -118,18 +124,31 @@ class Linearity(unittest.TestCase):
         self.assertAlmostEqual(figures["offset_lsb"], 5 / HITS, delta=1e-9)
 
     def test_sawtooth_of_known_rms(self):
-        print("linearity: triangular INL of period 32")
-        # Transition k sits |k mod 32 - 16| samples late, so its INL is that less 15, over 16 samples
-        lateness = np.abs(np.arange(CODES + 1) % 32 - 16)
+        print("linearity: triangular INL of period 16 with a square wave of period 32 on top")
+        # Transition k sits |k mod 16 - 8| samples late, plus 2 samples at phases 4 to 11 of 32 and minus 2
+        # at phases 20 to 27. The square wave averages out at every phase of 16, so the fold at the carry
+        # period keeps the triangle alone (variance 5.5 samples squared), while a fold at 32 adds its 2.
+        transitions = np.arange(CODES + 1)
+        lateness = np.abs(transitions % 16 - 8) + square_wave(transitions)
         counts = staircase()
         counts[1:-1] = HITS + np.diff(lateness)[1:-1]
         dnl, inl = linearity.linearity(counts)
-        expected = (lateness[1:CODES] - 15) / HITS
+        expected = (lateness[1:CODES] - 7) / HITS
         np.testing.assert_allclose(inl[1:], expected, rtol=0, atol=1e-9)
         figures = linearity.analyse(record(counts), centred_start(counts), STEP)
-        self.assertAlmostEqual(figures["inl_sawtooth_rms_lsb"], math.sqrt(21.5) / HITS, delta=1e-9)
-        self.assertAlmostEqual(figures["inl_max_lsb"], 15 / HITS, delta=1e-9)
-        self.assertAlmostEqual(figures["dnl_max_lsb"], 1 / HITS, delta=1e-9)
+        self.assertAlmostEqual(figures["inl_sawtooth_rms_lsb"], math.sqrt(5.5) / HITS, delta=1e-9)
+        self.assertAlmostEqual(linearity.sawtooth_rms(inl, 32), math.sqrt(7.5) / HITS, delta=1e-9)
+        self.assertAlmostEqual(figures["inl_max_lsb"], 9 / HITS, delta=1e-9)
+        self.assertAlmostEqual(figures["dnl_max_lsb"], 3 / HITS, delta=1e-9)
+
+    def test_square_wave_of_period_32_is_no_sawtooth(self):
+        print("linearity: square wave of period 32 alone")
+        lateness = square_wave(np.arange(CODES + 1))
+        counts = staircase()
+        counts[1:-1] = HITS + np.diff(lateness)[1:-1]
+        figures = linearity.analyse(record(counts), centred_start(counts), STEP)
+        self.assertAlmostEqual(figures["inl_sawtooth_rms_lsb"], 0.0, delta=1e-9)
+        self.assertAlmostEqual(figures["inl_max_lsb"], 2 / HITS, delta=1e-9)
 
     def test_noise_at_transitions_is_accepted(self):
         print("linearity: one code of fall at each transition")
