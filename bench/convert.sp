@@ -8,7 +8,8 @@ Whole converter, eight DC conversions
 .csparam vrefp={vrefp}
 .csparam vrefn={vrefn}
 
-* Target codes, each input at the centre of its code
+* Inputs at the centres of eight codes on the budgeted LSB
+* The converter's own LSB is about 2.29 mV at tt, so its codes land nearer mid-scale than these.
 .param vin1={(64+0.5-512)*lsb}
 .csparam vin1={vin1}
 .param vin2={(200+0.5-512)*lsb}
