@@ -103,13 +103,13 @@ The DAC core is judged on its own by `signoff run signoff/cdac.toml` in the same
 | Top plate to bridge node coupling (fF) | aim 0.5 | 0.048 | 0.048 | 0.048 |
 | LSB-array bottom-plate line to top plate coupling (fF) | aim 0.5 | 0.076 | 0.076 | 0.076 |
 
-The extraction gives 22.5 fF from each top plate and 4.8 fF from each bridge node to vss. The layout is pictured in `doc/cdac_layout.png`, drawn by `scripts/layout_png.py` from the GDS that `make layout` writes. Each block's shortest bench was also run at the four crossings of the specification's ranges, and the results are in `doc/crossings.rst`.
+The extraction gives 22.5 fF from each top plate and 4.8 fF from each bridge node to vss. The layout is pictured in `doc/cdac_layout.png`, drawn by `doc/layout_png.py` from the GDS that `make layout` writes. Each block's shortest bench was also run at the four crossings of the specification's ranges, and the results are in `doc/crossings.rst`.
 
 ## Commands
 
 You need the tools in the next section on your PATH and the sky130A kit under `PDK_ROOT` (default `/opt/pdk`).
 
-Run one conversion set at typical on the default inputs (eight DC levels) and print the codes:
+Run one conversion set at typical on the eight default DC inputs, and print each code beside the ideal converter's with the gain and offset errors:
 
     make convert
 
@@ -133,7 +133,7 @@ Redraw the datasheet's plots from the run folders that `make test` leaves (needs
 
     make datasheet-plots
 
-Run the tests, which build everything from source, run the known-answer tests of the project's scripts, and run `signoff run` on each configuration in `signoff/`, whole:
+Run the tests, which build everything from source, run the known-answer tests of the project's measurement scripts, and run `signoff run` on each configuration in `signoff/`, whole:
 
     make test
 
@@ -167,13 +167,13 @@ Run each block's shortest bench at the four crossings of the specification's ran
 | spice/ | The leaf blocks (sample_switch, cdac, plate_driver, comparator, vcm_buffer), the logic interface cells sar_io, and the top level sar_analog.sp |
 | layout/ | The Magic Tcl script of the DAC core |
 | rtl/ | sar_control.sv and its d_cosim wrapper |
-| model/ | The real-number model of the analog blocks, its testbench, the self-checking logic testbench and the reset test |
-| bench/ | ngspice testbenches, the block decks of the model, the converter rig, the sampler rig and the track-state rig of the Vcm buffer benches |
-| flow/ | The synthesis script of the logic, and the OpenROAD flow's configuration, constraints and script |
-| scripts/ | The model and agreement commands with their block simulations, the logic bench runner, the netlist converter, the line fit, the spectrum, the code density, the operating-point log check, the crossings runner, the bridge sweep and the datasheet's table and plots |
+| model/ | The real-number model of the analog blocks and its testbench, the block simulations that give its parameters (blocks.tcl), the model, agreement and bridge-sweep commands, the self-checking logic testbench, the reset test and their runner |
+| bench/ | ngspice testbenches, the block decks of the model, the converter rig, the sampler rig, the track-state rig of the Vcm buffer benches, and the crossings runner |
+| flow/ | The synthesis script of the logic, the converter of its netlist into SPICE, and the OpenROAD flow's configuration, constraints and scripts |
 | signoff/ | The configurations (iloburstsar.toml of kind models, cdac.toml of kind analog), the locked limits copies and the list of open items |
 | tests/ | Known-answer tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | The datasheet with its table and plots, the design review table, the design failure notes, the crossings and the bridge sweep |
+| analysis/ | The measurement scripts with known-answer tests: the line fit, the spectrum, code density and the operating-point log check |
+| doc/ | The datasheet with the generators of its table and plots, the design review table, the design failure notes, the crossings and the bridge sweep |
 
 ## Testbench CPU time
 
