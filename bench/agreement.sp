@@ -3,21 +3,22 @@ Whole converter, six DC conversions for the model's agreement
 .include sar_logic_cosim.sp
 .include converter_rig.sp
 
-* Input-referred LSB, replaced by the model's own from the block simulations
-.param lsb=2.23m
+* Solve with KLU, which takes about a third less CPU time on the whole converter
+.option klu
 
-* Target codes, either side of mid-scale and of an LSB-array carry, each input at the centre of its code
-.param vin1={(200+0.5-512)*lsb}
+* Inputs, replaced by half an LSB either side of the model's own transitions into 512, 544 and 800
+.param lsb=2.29m
+.param vin1={-0.5*lsb}
+.param vin2={0.5*lsb}
+.param vin3={31.5*lsb}
+.param vin4={32.5*lsb}
+.param vin5={287.5*lsb}
+.param vin6={288.5*lsb}
 .csparam vin1={vin1}
-.param vin2={(511+0.5-512)*lsb}
 .csparam vin2={vin2}
-.param vin3={(512+0.5-512)*lsb}
 .csparam vin3={vin3}
-.param vin4={(543+0.5-512)*lsb}
 .csparam vin4={vin4}
-.param vin5={(544+0.5-512)*lsb}
 .csparam vin5={vin5}
-.param vin6={(800+0.5-512)*lsb}
 .csparam vin6={vin6}
 
 * Clock, power-down release and input
@@ -53,11 +54,25 @@ repeat 6
   let read_time = valid_time + 10n
   meas tran code find v(code_value) at=read_time
   let code_rounded = floor(code + 0.5)
-  let input = vin$&index
   echo "code_$&index = $&code_rounded"
-  echo "input_$&index = $&input"
   let index = index + 1
 end
+
+* Print the inputs in full
+let input_1 = vin1
+let input_2 = vin2
+let input_3 = vin3
+let input_4 = vin4
+let input_5 = vin5
+let input_6 = vin6
+print input_1 input_2 input_3 input_4 input_5 input_6
+
+* Print the kit's draws of the comparator's input pair, one array unit and the last interface device
+let die_mark_1 = @m.xanalog.xcomparator.xm1.msky130_fd_pr__nfet_01v8[delvto]
+let die_mark_2 = @m.xanalog.xcomparator.xm2.msky130_fd_pr__nfet_01v8[delvto]
+let die_mark_3 = @c.xanalog.xdac.x0.c1[capacitance]
+let die_mark_4 = @m.xlogic.xio.xdn_buffer0.x5.msky130_fd_pr__nfet_01v8[delvto]
+print die_mark_1 die_mark_2 die_mark_3 die_mark_4
 .endc
 
 .end

@@ -143,14 +143,16 @@ proc printed_figures {text} {
 }
 
 # Run the model's testbench and return its log's text
-proc run_model {name arguments} {
+proc run_model {name arguments {quiet 0}} {
     global root work
     set binary [file join $root build model model_bench]
     if {![file executable $binary]} {
         fail "$binary is not built (make all)"
     }
     set log [file join $work model_$name.log]
-    say "running the model, $name"
+    if {!$quiet} {
+        say "running the model, $name"
+    }
     if {[catch {exec $binary {*}$arguments > $log 2>@ stderr} message]} {
         fail "the model's $name run failed (see $log): $message"
     }
@@ -268,6 +270,247 @@ proc bridge_parasitic {} {
         fail "the netlist's cdac has no capacitance from bridge_p to vss, so the bridge sweep has no base"
     }
     return $total
+}
+
+# Read the one code that a model run printed
+proc read_code {text source} {
+    set codes [regexp -all -inline -line {^\s*code\s*=\s*(\S+)\s*$} $text]
+    if {[llength $codes] != 2} {
+        fail "$source printed [expr {[llength $codes]/2}] codes, not one"
+    }
+    set code [lindex $codes 1]
+    if {![string is digit -strict $code]} {
+        fail "$source printed code = '$code', not a whole number"
+    }
+    return [scan $code %d]
+}
+
+# Convert one DC input on the model, noise off
+proc model_code {parameter_file name quiet input} {
+    set text [run_model $name [list +params=$parameter_file +mode=dc +vin=$input +count=1 +noise=0 +seed=1] $quiet]
+    return [read_code $text "the model's $name run"]
+}
+
+# Find the input at which the code first reaches a target
+# code_at is a command that takes an input and returns its code. The bracket must hold the
+# transition, and the midpoint of the last bracket is returned.
+proc bisect_transition {code_at target low high steps} {
+    if {![string is double -strict $low] || ![string is double -strict $high] || $low >= $high} {
+        fail "the bracket of the transition into $target is '$low' to '$high'"
+    }
+    if {![string is digit -strict $steps] || $steps < 1} {
+        fail "the bisection into $target needs a whole number of steps, not '$steps'"
+    }
+    set code [{*}$code_at $low]
+    if {$code >= $target} {
+        fail "the code is already $code at $low V, below the transition into $target"
+    }
+    set code [{*}$code_at $high]
+    if {$code < $target} {
+        fail "the code is only $code at $high V, above the transition into $target"
+    }
+    for {set step 0} {$step < $steps} {incr step} {
+        set middle [expr {($low + $high)/2.0}]
+        if {[{*}$code_at $middle] >= $target} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {($low + $high)/2.0}]
+}
+
+# Signed distance of an input from a transition, in LSB
+proc distance_lsb {input transition lsb} {
+    foreach value [list $input $transition $lsb] {
+        if {![string is double -strict $value]} {
+            fail "the distance from a transition needs numbers, not '$value'"
+        }
+    }
+    if {$lsb <= 0} {
+        fail "the distance from a transition needs a positive LSB, not $lsb"
+    }
+    return [expr {($input - $transition)/$lsb}]
+}
+
+# Largest difference between two lists of codes
+proc worst_difference {first second} {
+    if {[llength $first] == 0 || [llength $first] != [llength $second]} {
+        fail "[llength $first] codes cannot be compared with [llength $second]"
+    }
+    set worst 0
+    foreach a $first b $second {
+        if {![string is digit -strict $a] || ![string is digit -strict $b]} {
+            fail "codes '$a' and '$b' are not whole numbers"
+        }
+        set worst [expr {max($worst, abs([scan $a %d] - [scan $b %d]))}]
+    }
+    return $worst
+}
+
+# Read the kit's mismatch switch from a header
+proc mismatch_switch {path} {
+    set lines [regexp -all -inline -line {^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)\s*$} [read_file $path]]
+    if {[llength $lines] != 2 || [lindex $lines 1] ni {0 1}} {
+        fail "$path sets the kit's mismatch switch [expr {[llength $lines]/2}] times, not once to 0 or 1"
+    }
+    return [lindex $lines 1]
+}
+
+# Copy a header with its own seed and mismatch switch
+# ngspice keeps the first seed option of a deck and warns about the others, so the seed is
+# replaced in place rather than set again after the header.
+proc write_header {source destination seed mismatch} {
+    if {![string is digit -strict $seed] || $seed < 1} {
+        fail "the die seed must be a whole number of at least 1, not '$seed'"
+    }
+    if {$mismatch ni {0 1}} {
+        fail "the mismatch switch must be 0 or 1, not '$mismatch'"
+    }
+    mismatch_switch $source
+    set text [read_file $source]
+    set count [regsub -all -line {^(\.option\s.*\mseed\s*=\s*)\d+} $text "\\1$seed" text]
+    if {$count != 1} {
+        fail "$source sets the seed $count times, not once"
+    }
+    regsub -line {^\.param\s+MC_MM_SWITCH\s*=.*$} $text ".param MC_MM_SWITCH=$mismatch" text
+    set stream [open $destination w]
+    puts -nonewline $stream $text
+    close $stream
+    return $destination
+}
+
+proc level_basis {level} {
+    return [list 1.0 $level [expr {$level**2}] [expr {$level**3}]]
+}
+
+# Read the kit's draws that a deck printed
+# Two decks on one die print the same draws for the comparator's input pair, one array unit and the
+# last interface device.
+proc die_marks {figures source} {
+    set marks {}
+    for {set index 1} {$index <= 4} {incr index} {
+        lappend marks [number $figures die_mark_$index $source]
+    }
+    return $marks
+}
+
+proc same_die {reference marks source} {
+    foreach expected $reference found $marks index {1 2 3 4} {
+        if {$expected eq "" || $found eq ""} {
+            fail "$source printed [llength $marks] die marks, not [llength $reference]"
+        }
+        if {abs($found - $expected) > 1e-9*abs($expected) + 1e-30} {
+            fail "$source drew die_mark_$index = $found where the converter drew $expected, so it is another die"
+        }
+    }
+}
+
+# Simulate the blocks on the converter's own die and write the model's parameter file
+# The die decks measure no noise and no slope, so kT/C, comparator noise and the sampler's slope
+# terms are written as zero. The agreement converts DC inputs with noise off.
+proc die_parameters {} {
+    global work temperature vrefp vrefn vcm seed corner
+    set parameters [dict create temp_c $temperature vrefp $vrefp vrefn $vrefn vcm $vcm]
+    set marks {}
+
+    # Step the array's plates
+    set dac [run_deck die_dac]
+    lappend marks die_dac [die_marks $dac die_dac]
+    if {abs([number $dac vcm_error_mv die_dac]) > 20} {
+        fail "die_dac found vcm [number $dac vcm_error_mv die_dac] mV from vcm_ref, so its operating point is off"
+    }
+    if {[number $dac phase_max die_dac] > 5e-3 || [number $dac cross_max die_dac] > 1e-3} {
+        fail "the array's steps are loaded or cross over to the other side (die_dac phase_max, cross_max)"
+    }
+    foreach side {p n} {
+        set top [number $dac ctop_$side die_dac]
+        if {$top < 0.5e-12 || $top > 2e-12} {
+            fail "die_dac ctop_$side = $top F is outside 0.5 to 2 pF"
+        }
+        dict set parameters ctop_$side $top
+        for {set k 0} {$k < 9} {incr k} {
+            set weight [number $dac weight_${side}_$k die_dac]
+            if {$weight <= 0 || $weight >= 1} {
+                fail "die_dac weight_${side}_$k = $weight is outside 0 to 1"
+            }
+            dict set parameters cap_${side}_$k [expr {$weight*$top}]
+        }
+    }
+
+    # Fit the held error of DC inputs against level
+    set sampler [run_deck die_sampler]
+    lappend marks die_sampler [die_marks $sampler die_sampler]
+    if {abs([number $sampler vcm_error_mv die_sampler]) > 20} {
+        fail "die_sampler found vcm [number $sampler vcm_error_mv die_sampler] mV from vcm_ref, so its operating point is off"
+    }
+    set rows {}
+    set targets {}
+    for {set index 0} {[dict exists $sampler hold_$index]} {incr index} {
+        set words [dict get $sampler hold_$index]
+        if {[llength $words] != 2 || ![string is double -strict [lindex $words 0]] \
+                || ![string is double -strict [lindex $words 1]]} {
+            fail "die_sampler printed hold_$index = '$words', not input and error"
+        }
+        lappend rows [level_basis [lindex $words 0]]
+        lappend targets [lindex $words 1]
+    }
+    if {[llength $rows] < 5} {
+        fail "die_sampler printed [llength $rows] holds, and the fit needs at least 5"
+    }
+    set coefficients [fit $rows $targets]
+    set residual 0.0
+    set largest 0.0
+    foreach row $rows target $targets {
+        set estimate 0.0
+        foreach value $row coefficient $coefficients {
+            set estimate [expr {$estimate + $value*$coefficient}]
+        }
+        set residual [expr {$residual + ($target - $estimate)**2}]
+        set largest [expr {max($largest, abs($target))}]
+    }
+    set residual [expr {sqrt($residual/[llength $targets])}]
+    foreach index {0 1 2 3} coefficient $coefficients {
+        dict set parameters sampler_level_$index $coefficient
+    }
+    foreach index {0 1 2} {
+        dict set parameters sampler_slope_$index 0.0
+    }
+    dict set parameters ktc_noise_v 0.0
+
+    # Find the comparator's offset
+    set comparator [run_deck die_comparator]
+    lappend marks die_comparator [die_marks $comparator die_comparator]
+    if {abs([number $comparator vcm_error_mv die_comparator]) > 20} {
+        fail "die_comparator found vcm [number $comparator vcm_error_mv die_comparator] mV from vcm_ref, so its operating point is off"
+    }
+    dict set parameters comparator_offset_v [number $comparator comparator_offset_v die_comparator]
+    dict set parameters comparator_noise_v 0.0
+
+    # Hold the three decks to one die
+    set reference [lindex $marks 1]
+    foreach {source found} $marks {
+        same_die $reference $found $source
+    }
+
+    # Write the model's parameters
+    set parameter_file [file join $work die.params]
+    set stream [open $parameter_file w]
+    puts $stream "# Model parameters from the converter's own die at corner $corner, seed $seed"
+    puts $stream "# Written by model/blocks.tcl, noise and slope terms left at zero"
+    dict for {name value} $parameters {
+        puts $stream "$name = $value"
+    }
+    close $stream
+    say "die parameters in $parameter_file"
+
+    # Print the block figures
+    puts [format "die_ctop_p_ff = %.4f" [expr {[dict get $parameters ctop_p]*1e15}]]
+    puts [format "die_ctop_n_ff = %.4f" [expr {[dict get $parameters ctop_n]*1e15}]]
+    puts [format "die_sampler_fit_residual_uv = %.3f" [expr {$residual*1e6}]]
+    puts [format "die_sampler_error_max_mv = %.4f" [expr {$largest*1e3}]]
+    puts [format "die_comparator_offset_mv = %.4f" [expr {[dict get $parameters comparator_offset_v]*1e3}]]
+    return [list $parameter_file $reference]
 }
 
 # Simulate the blocks and write the model's parameter file
