@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R8 came from working concrete failing cases through the architecture, against the requirements alone, before design work began. R9 to R14 came from the first working cut, read with short runs on a copy, and R15 to R19 from the change that answered them. The table keeps each finding with the fix that the design now carries and the test or run that covers it. Where a covering run misses its aim, it says so, and the item stands in signoff/pending.
+The findings R1 to R8 came from working concrete failing cases through the architecture, against the requirements alone, before design work began. R9 to R14 came from the first working cut, read with short runs on a copy, R15 to R19 from the change that answered them, R20 to R30 from the converter as built, with every row of the specification met, and R31 to R35 from the plan past the specification. Items marked planned belong to later work and have no test yet. The table keeps each finding with the fix that the design now carries and the test or run that covers it. Where a covering run misses its aim, it says so, and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,83 @@ The findings R1 to R8 came from working concrete failing cases through the archi
      - Forward-biases the reset switch's junction
      - The bridge reset stays closed in power-down.
      - Bench sampler_sine prints the bridge voltage in power-down and after the track phase.
+   * - R20
+     - The bridge-node pins sit inside the array, so the strap from the bridge node to its reset switch is in no extraction.
+     - Hides part of the bridge parasitic from every bench
+     - Planned for later work: the bridge nodes leave the DAC core at its edge through a metal4 exit drawn in layout/cdac.tcl.
+     - Planned: bench dac_weights and the row dac_carry_dnl on the extraction at every corner.
+   * - R21
+     - bp8 and bp4 are not common-centroid, which costs +0.06 and -0.05 LSB at their carries under a gradient of 1% per 100 um.
+     - Erodes the DNL margin at two carries
+     - Planned for later work: an even MSB floor plan with bp4 at its centre and a dummy at its mirror.
+     - Planned: a centroid printout of every capacitor, p and n, from the layout script.
+   * - R22
+     - Every top-plate riser and every bottom-plate stub and bar junction has a single via cut, so one open cut floats a column of up to 160 LSB.
+     - Yield, seen by no check
+     - Planned for later work: two cuts on each of those connections.
+     - Planned: the layout script's via counts, with DRC and LVS.
+   * - R23
+     - One substrate tap at one corner serves the whole array.
+     - Asymmetric substrate coupling, which the extraction does not see
+     - Planned for later work: a tap ring tied to the dummy ring, symmetric about the centre line.
+     - Planned: DRC, LVS and the layout picture.
+   * - R24
+     - The agreement's inputs sat at ideal code centres on the model's LSB, so a model with a 3% heavy LSB array or an offset of 1.4 LSB that the transistors lack still passed the 1 LSB row.
+     - The model's rows were not tied to the transistors
+     - The six inputs sit half an LSB either side of the model's own transitions into 512, 544 and 800, found by bisection on the model with noise off, and the transistor codes must equal the model's.
+     - Bench agreement prints each input's distance from its transition beside both codes. The project's row model_agreement_exact holds the codes equal at every corner, and model_agreement_die at two fixed dies at tt.
+   * - R25
+     - A model sample's capacitors, sampler and comparator came from three dies, none the converter's, because the kit draws mismatch in instance order.
+     - The model could not be held to the transistors under mismatch
+     - At its mismatch samples the agreement takes every model parameter from decks that expand the whole converter first, in the converter benches' order, and measure the blocks inside it. The model bench keeps independent draws for each block, and the README and the datasheet say so.
+     - Bench agreement at dies 6 and 7 (seeds fixed in signoff/iloburstsar.toml) prints the die's comparator offset and the shift of the model's transitions, and checks four of the kit's draws for equality across its decks. Given another die's offset in a scratch copy, the model missed the transistors by 9 codes at die 6.
+   * - R26
+     - The comparator's .noise window started at 1 MHz, so the flicker noise that a 4096-point record holds was left out.
+     - Optimistic by up to 1.5 times
+     - The window starts at 244 Hz, one over the record's length. The figure with the window ended at the latch nfets' onset is printed beside it, and the model keeps the first.
+     - Bench model prints comparator_noise_uv and comparator_noise_nfet_uv with both windows at every corner and sample. Both stand above the plan's 300 uV budget at ff_hot, listed in signoff/pending.
+   * - R27
+     - A counter that wraps to cycle 1 and a valid one cycle late both passed the logic bench, which did not check the cycle table.
+     - The logic bench passed a broken cycle table
+     - The bench checks the period, the track length, each strobe, the cycle of valid, the release-to-hold and release-to-valid windows, pd entered at every half cycle and released at several phases, and short pd pulses.
+     - The planted faults tests/faults/logic_counter_wrap.patch and tests/faults/logic_valid_late.patch must each fail logic_bench, as the bit slip does.
+   * - R28
+     - pd cleared code and valid asynchronously, so a pd during cycle 15 corrupted a capture, and no document gave the digital timing.
+     - An integrator could not drive or capture the IP safely
+     - A power-on reset rst_n clears every register, and pd resets only the sequencer, so code keeps its value through pd. The datasheet has a digital interface section.
+     - The logic bench checks code through every pd case. The flow bench prints clk to code and to valid from the routed logic, and the datasheet's Digital interface section gives them with the release latency, clock range, pd pulse, power-down currents and pin capacitances.
+   * - R29
+     - ``make convert`` printed codes 76 to 948 for inputs placed at codes 64 to 960, with nothing to say that a 2.3% gain explains them, and gain error had no range anywhere.
+     - A new user could not judge the main command's output
+     - ``make convert`` prints each expected code beside the measured one with the gain and offset errors in LSB, and the datasheet gives both with min, typical and max.
+     - The convert bench's post script prints gain_error_lsb and offset_error_lsb at every corner, with known-answer tests of the table.
+   * - R30
+     - Only the DAC core is drawn, and there is no top-level layout, abstract or timing view, so the IP cannot yet be placed on a chip.
+     - Limits the IP's use
+     - Planned for later work: the sampling switch and the comparator drawn one at a time, each extracted into every converter bench, then the assembly and its views.
+     - Planned: each drawn block's configuration of kind analog.
+   * - R31
+     - With cal high at the first release, vcm and the top plates are far from their final values when the first calibration strobe would fall.
+     - Breaks the calibration in its commonest use
+     - Planned for later work with the calibration mode: a switch between the top plates and to vcm, and a wait of at least eight cycles.
+     - Planned: the calibration bench from the power-down operating point at ss_cold and ff_hot.
+   * - R32
+     - A code held through pd and a trim kept through pd have no reset, so the reset test would find unknown outputs and silicon could start with a random trim.
+     - Breaks logic_reset once code is held
+     - rst_n clears every register. The trim, with its working register, is planned with the calibration mode.
+     - The reset test drives rst_n and checks every output, code through pd and its clearing by rst_n.
+   * - R33
+     - Exact agreement a quarter LSB from the transitions leaves about 0.2 mV for every real difference, since the comparator's decision scatters within 0.35 mV at ff_hot.
+     - A flaky gate
+     - The inputs sit half an LSB from the transitions, and each input's distance is printed.
+     - Bench agreement.
+   * - R34
+     - Six trim bits cannot give both a step of 1.1 mV and a range of four sigma of the offset at every corner.
+     - Breaks the calibrated offset budget at one corner
+     - Planned for later work: at least seven bits, the step set at the corner where it is largest and the range where it is smallest.
+     - Planned: the comparator bench's step and range at every corner, and the calibration bench.
+   * - R35
+     - Ten-seed calibration runs, one die for every model sample and more extractions would push CI past its 30-minute aim.
+     - Misses the CI time aim
+     - One die only for the agreement's mismatch samples, and the model keeps its independent draws.
+     - The CPU time of each bench in the README, and the wall time that .ci/run prints.
