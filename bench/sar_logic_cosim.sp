@@ -16,8 +16,8 @@ Xio clk_in pd_in rst_n_in comp clk_l pd_l rst_n_l comp_l pd sample_l strobe_l
 
 * Bridges and the model
 * Every bridge and the model get an explicit delay, because XSPICE defaults to 1 ns.
-Ato_logic [clk_l pd_l comp_l] [d_clk d_pd d_comp] to_digital
-Alogic [d_clk d_pd d_comp]
+Ato_logic [clk_l rst_n_l pd_l comp_l] [d_clk d_rst_n d_pd d_comp] to_digital
+Alogic [d_clk d_rst_n d_pd d_comp]
 + [d_sample_l d_strobe_l d_up_l8 d_up_l7 d_up_l6 d_up_l5 d_up_l4 d_up_l3 d_up_l2 d_up_l1 d_up_l0
 + d_dn_l8 d_dn_l7 d_dn_l6 d_dn_l5 d_dn_l4 d_dn_l3 d_dn_l2 d_dn_l1 d_dn_l0
 + d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid] sar_control_model

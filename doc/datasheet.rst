@@ -28,6 +28,9 @@ Pins
    * - pd
      - in
      - Power-down, active high and asynchronous. Its release is synchronised to clk.
+   * - rst_n
+     - in
+     - Power-on reset, active low and asynchronous. It clears every register of the logic, code included.
    * - clk
      - in
      - 16 MHz clock, 16 cycles a conversion
@@ -70,13 +73,181 @@ The full-scale input is about 2.33 Vpp differential (1.17 V peak), set by the re
 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
 
-While pd is high the logic is held in reset with every driver on vcm, the comparator is idle, and the Vcm buffer draws nothing but the bias diode's share of the 5 uA at ibias. Each sampling switch keeps its bootstrap capacitor charged, so the length of the sleep does not matter.
+While pd is high the sequencer is held in reset with every driver on vcm, the comparator is idle, and the Vcm buffer draws nothing but the bias diode's share of the 5 uA at ibias. code keeps the last conversion's value through pd and valid is low, so a code can still be read after pd has risen. Each sampling switch keeps its bootstrap capacitor charged, so the length of the sleep does not matter.
 
 Release pd with clk running. The release is synchronised by two flip-flops and the count resumes at cycle 2, so the first hold falls 0.22 to 0.28 us after release and the first code is valid 0.876 us after release. A wake source in the Vcm buffer charges vcm at release and stops once the loop has taken over, so vcm is within 50 mV of its final value at the first hold. The first code needs no discarding.
 
 .. figure:: wake.png
 
    vcm and the codes after pd falls at ss_cold, from bench wake (transistors with the extracted array).
+
+Digital interface
+-----------------
+
+The logic runs on clk alone. Its inputs reach it through kit buffers in the interface cells (clkbuf_2 on clk, buf_2 on pd and rst_n), and code and valid leave the routed logic through its own output buffers. Every digital pin swings between vss and vdd.
+
+The figures in this section come from single ``signoff sim`` runs of the benches named beside them, made on the logic and benches as this section describes them, and not from the clean-clone run of the table above. Each names its source: the RTL (logic bench), the routed logic (flow), the Liberty of the kit, or transistor simulation of the schematic blocks with the extracted array.
+
+Reset and power-down
+~~~~~~~~~~~~~~~~~~~~
+
+Hold rst_n low at power-up. It clears every register asynchronously, so code reads 0 and valid is low, and it holds the sequencer in the same state as pd. The sequencer sees the release of rst_n and of pd through the same two synchronising flip-flops.
+
+pd resets the sequencer only. valid falls at once and code keeps its value, so a pd during cycle 15 leaves the code that valid announced. A conversion whose tenth decision is already registered when pd rises, that is after the falling edge of cycle 14, still loads its code at the next rising edge, but valid stays low. A pd before that edge abandons the conversion and leaves code unchanged. Only rst_n clears code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Output
+     - rst_n low
+     - pd high
+   * - code[9:0]
+     - 0
+     - kept
+   * - valid
+     - low
+     - low
+   * - sample, strobe
+     - high, low
+     - high, low
+   * - up[8:0], dn[8:0]
+     - 0, every plate on vcm
+     - 0, every plate on vcm
+
+Keep pd high and rst_n low for at least 1 ns, with edges faster than 0.5 ns. The flip-flops behind the synchroniser need a reset pulse of 0.42 ns (dfrtp_1) and those that rst_n reaches directly up to 0.66 ns (dfrtn_1), from the kit's Liberty at ss_n40C_1v60 for a 10 ps transition. The same tables ask for 1.67 times the transition time when the edge is slower than about 0.4 ns. The logic bench (RTL) restarts cleanly after pd pulses of 0.05 to 30 ns placed in track, after the hold, mid-conversion, after the last decision, during valid and across a rising and a falling edge, but RTL cannot show a minimum.
+
+Output timing
+~~~~~~~~~~~~~
+
+code and valid change once a conversion, at the rising edge of clk that starts cycle 15. code then holds for 16 cycles, and valid is high for cycle 15 alone. Capture code with the falling edge of clk while valid is high. At that edge code has settled for half a cycle less the clk to code delay (at least 28.7 ns at 16 MHz), and it holds for 15.5 cycles more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Delay from the rising edge of clk (ns)
+     - Slow, ss_n40C_1v60
+     - Fast, ff_n40C_1v95
+   * - clk to code[9:0], min to max
+     - 2.19 to 2.49
+     - 0.72 to 0.83
+   * - clk to valid, min to max
+     - 2.15 to 2.43
+     - 0.71 to 0.80
+
+These delays are the routed logic's, from ``signoff sim signoff/iloburstsar.toml flow --corner tt`` (flow/slack.tcl). They run from the rising edge at the logic's clk pin, with the interface's clkbuf_2 as the driving cell, the routed parasitics, a 10 fF load on every output and the flow's 5% derate. If you capture at the rising edge that ends cycle 15 instead, valid falls as early as 0.71 ns after that edge, and your register's hold time must be shorter.
+
+Wake-up latency
+~~~~~~~~~~~~~~~
+
+The release of pd is synchronised, so its latency depends on where it falls in the clock cycle. A release a time φ before a rising edge of clk (0 < φ ≤ T) puts the first hold at release + φ + 3.5T and the first valid at release + φ + 14T.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - From the release of pd, at 16 MHz (ns)
+     - Min
+     - Max
+   * - First hold (sample falls)
+     - 219.0
+     - 281.0
+   * - First valid
+     - 875.25
+     - 937.25
+
+The logic bench (RTL) releases pd 125 times, at phases 0.5 ns apart over the whole clock period, and checks each latency against the rule above. Add clk to valid for the routed logic. Bench wake gives 0.876 us at tt on transistors with the Verilator model of the logic, for a release about 1 ns before a rising edge.
+
+Clock
+~~~~~
+
+strobe is the high phase of clk, so the comparator must decide within it, and the DAC settles in the low phase. The input is tracked for 4.5 cycles and held for 9.5 cycles until the last strobe. Only 16 MHz with a 50% duty cycle is simulated. The bounds below are where each budget runs out at the named figure, and you should treat them as limits of the evidence rather than of the silicon.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 20 46
+
+   * - Bound
+     - Value
+     - Rests on
+   * - High phase of clk
+     - at least 11.9 ns
+     - The logic is timed with comp settled 10 ns after the rising edge and has 19.35 ns of slack on that path at its slow corner in a 31.25 ns high phase (flow, routed logic). The 10 ns hold strobe within the 5 ns output budget plus a decision of 3.10 ns at 0.1 LSB (``signoff sim signoff/iloburstsar.toml comparator --corner ss_cold``, schematic).
+   * - Low phase of clk
+     - at least 30 ns
+     - The 5 ns output budget (flow) plus 25 ns, after which the MSB step of 584 mV is within 0.12 mV (0.05 LSB) of its final value, with a time constant of 3.4 ns (``signoff sim signoff/iloburstsar.toml dac_step --corner ss_cold``, schematic drivers and switches with the extracted array).
+   * - Duty cycle at 16 MHz
+     - 19% to 52%
+     - The two bounds above
+   * - Track, 4.5 cycles
+     - no bound in this range
+     - A 1.14 V step tracked for 281 ns ends within 1 uV, with at most 382 ohm of switch resistance (``signoff sim signoff/iloburstsar.toml sampler --corner ff_hot --at vdd=1.62``, schematic with the extracted array)
+   * - Hold, 9.5 cycles
+     - clk at least 3.8 MHz
+     - The held top plate drifts 0.059 LSB in 600 ns at ss_cold (``signoff sim signoff/iloburstsar.toml sampler --corner ss_cold``), scaled linearly to 0.25 LSB
+   * - First valid within 2 us of release
+     - clk at least 7.5 MHz
+     - The latest first valid, release + 15T (logic bench, RTL)
+   * - First hold after vcm has woken
+     - clk at most 16 MHz
+     - vcm is shown within 50 mV of its final value only from 0.219 us after release (row vcm_first_hold, bench vcm_op, in the clean-clone run of the table), the earliest first hold at 16 MHz, release + 3.5T
+   * - Low phase at a 50% duty cycle
+     - clk at most 16.7 MHz
+     - The low-phase bound above, for conversions that do not follow a wake
+
+Run clk between 7.5 and 16 MHz, which gives 0.47 to 1 MS/s, with a high phase of at least 11.9 ns and a low phase of at least 30 ns.
+
+Power-down current
+~~~~~~~~~~~~~~~~~~
+
+With pd high, a running clock still toggles the clock buffer and the clock pins of every flip-flop, although the sequencer stays in reset. Stop clk, at either level, to reach the power-down current of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Supply current with pd high (uA)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - clk stopped low
+     - 0.023
+     - 0.0025
+     - 4.06
+   * - clk stopped high
+     - 0.023
+     - 0.0027
+     - 4.06
+   * - clk running at 16 MHz
+     - 10.0
+     - 8.1
+     - 18.1
+
+The figures come from ``signoff sim signoff/iloburstsar.toml powerdown --corner CORNER``, on the schematic blocks with the extracted array and the synthesised logic on kit transistors. They include the logic's supply, and the running-clock figure is averaged over 8 cycles. The ss_cold run prints its figures but signoff reports the row as not measured, because 0.0027 uA against a 5 uA limit looks to it like a unit error.
+
+Pin capacitance
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Pin
+     - Capacitance
+     - Source
+   * - clk
+     - 2.2 fF (2.0 to 2.3)
+     - Input A of clkbuf_2, kit Liberty at tt_025C_1v80 (ss_n40C_1v60 to ff_100C_1v95)
+   * - pd, rst_n
+     - 1.7 fF (1.6 to 1.9)
+     - Input A of buf_2, the same Liberty files
+   * - vin_p, vin_n
+     - 1.19 pF (1.03 to 1.38) while sample is high
+     - The array's top plate on each side, ctop_p_ff and ctop_n_ff of ``signoff sim signoff/iloburstsar.toml model`` at tt (ff_hot to ss_cold), extracted array. It is reached through the sampling switch. While the input is held, the pin sees only the switch, whose off capacitance is not characterised.
+   * - code[9:0], valid
+     - outputs
+     - Driven by the routed logic's output buffers and timed into 10 fF
 
 Electrical characteristics
 --------------------------

@@ -12,7 +12,7 @@ set_timing_derate -late 1.05
 
 # Drivers and loads of the interface cells
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_2 -pin X [get_ports clk]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports pd]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {pd rst_n}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports comp]
 set_load 0.01 [all_outputs]
 
@@ -21,10 +21,11 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -max 10.0 [get_ports comp]
 set_input_delay -clock clk -min 1.0 [get_ports comp]
 
-# Power-down
-# pd is asynchronous and its release is synchronised, so only its recovery is bounded.
-set_input_delay -clock clk 0.0 [get_ports pd]
-set_false_path -hold -from [get_ports pd]
+# Power-down and reset
+# Both are asynchronous. The sequencer sees their release through the synchroniser, and every other
+# register holds its reset value at the release, so only their recovery is bounded.
+set_input_delay -clock clk 0.0 [get_ports {pd rst_n}]
+set_false_path -hold -from [get_ports {pd rst_n}]
 
 # Outputs to the plate drivers, the sampler, the comparator and the code register
 # Every output must settle within 5 ns of the edge that moves it, so each one is held against both edges.

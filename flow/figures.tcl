@@ -50,6 +50,14 @@ proc corner_slack {sta_log} {
     return [list $setup $hold]
 }
 
+# Read the setup slack of the comparator's decision at one corner
+proc comp_slack {sta_log} {
+    if {![regexp -line {^corner_comp_slack_ns = (\S+)$} [read_text $sta_log] -> slack] || ![finite $slack]} {
+        fail "no comp slack in $sta_log"
+    }
+    return $slack
+}
+
 # Keep the least slack, the first of equals
 proc worst_slack {slacks} {
     if {[llength $slacks] == 0} {
@@ -65,4 +73,39 @@ proc worst_slack {slacks} {
         }
     }
     return $worst
+}
+
+# Read the arrival of code and valid at one corner: the least of the min paths and the most of the max paths
+proc output_delays {sta_log} {
+    set ports {valid}
+    for {set bit 0} {$bit < 10} {incr bit} {
+        lappend ports "code\[$bit\]"
+    }
+    set found [dict create]
+    foreach line [split [read_text $sta_log] "\n"] {
+        if {![string match "output_arrival *" $line]} {
+            continue
+        }
+        if {![regexp {^output_arrival (\S+) (min|max) (\S+)$} $line -> port kind arrival]
+            || ![finite $arrival] || $arrival <= 0} {
+            fail "garbled arrival in $sta_log: $line"
+        }
+        dict lappend found "$port $kind" $arrival
+    }
+    set delays [dict create code_min "" code_max "" valid_min "" valid_max ""]
+    foreach port $ports {
+        set name [expr {$port eq "valid" ? "valid" : "code"}]
+        foreach kind {min max} {
+            if {![dict exists $found "$port $kind"]} {
+                fail "no $kind arrival of $port in $sta_log"
+            }
+            foreach arrival [dict get $found "$port $kind"] {
+                set worst [dict get $delays ${name}_$kind]
+                if {$worst eq "" || ($kind eq "min" && $arrival < $worst) || ($kind eq "max" && $arrival > $worst)} {
+                    dict set delays ${name}_$kind $arrival
+                }
+            }
+        }
+    }
+    return $delays
 }

@@ -117,6 +117,8 @@ dict for {corner liberty} $corners {
     puts "flow: $corner setup $setup ns, hold $hold ns"
     lappend setups $setup
     lappend holds $hold
+    set delays($corner) [output_delays $sta_log]
+    set comp_slacks($corner) [comp_slack $sta_log]
 }
 
 # Take the worst of the corners
@@ -128,3 +130,9 @@ puts "flow: done ([elapsed])"
 puts "route_violations = $route_violations"
 puts "setup_slack_ns = $setup_slack"
 puts "hold_slack_ns = $hold_slack"
+foreach corner [dict keys $corners] {
+    dict for {name value} $delays($corner) {
+        puts "${corner}_clk_to_${name}_ns = $value"
+    }
+    puts "${corner}_comp_slack_ns = $comp_slacks($corner)"
+}

@@ -67,3 +67,39 @@ foreach value [list $setup $hold] {
 }
 puts [format "corner_setup_slack_ns = %.4f" [expr {$setup * 1e9}]]
 puts [format "corner_hold_slack_ns = %.4f" [expr {$hold * 1e9}]]
+
+# Report the setup slack of the comparator's decision, which sets the shortest high phase of clk
+set comp_paths [find_timing_paths -from [get_ports comp] -path_delay max]
+if {[llength $comp_paths] == 0} {
+    puts stderr "slack: no timed path from comp"
+    exit 1
+}
+puts [format "corner_comp_slack_ns = %.4f" [get_property [lindex $comp_paths 0] slack]]
+
+# Report the arrival of code and valid after the clock edge that loads them
+# Paths start at the clock pin of the register behind each port, so that the reset arcs of pd and
+# rst_n, which no clock edge launches, stay out of these figures.
+foreach port [get_ports {code[*] valid}] {
+    set name [get_full_name $port]
+    set pin [get_pins -of_objects [get_nets $name] -filter "direction == output"]
+    set clock_pins {}
+    for {set step 0} {$step < 8} {incr step} {
+        set cell [get_cells -of_objects $pin]
+        set clock_pins [get_pins -quiet -of_objects $cell -filter "is_clock == 1"]
+        set inputs [get_pins -of_objects $cell -filter "direction == input"]
+        if {[llength $clock_pins] > 0 || [llength $inputs] != 1} {
+            break
+        }
+        set pin [get_pins -of_objects [get_nets -of_objects $inputs] -filter "direction == output"]
+    }
+    if {[llength $clock_pins] != 1} {
+        puts stderr "slack: no single register drives $name"
+        exit 1
+    }
+    foreach kind {min max} {
+        foreach path_end [find_timing_paths -from $clock_pins -to $port -path_delay $kind -group_path_count 4 -endpoint_path_count 4] {
+            set arrival [get_property [lindex [get_property $path_end points] end] arrival]
+            puts [format "output_arrival %s %s %.4f" $name $kind $arrival]
+        }
+    }
+}

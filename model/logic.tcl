@@ -34,23 +34,28 @@ proc run {step log args} {
     }
 }
 
-# Echo a run's own lines and return its one value of a figure
-proc figure {log prefix name} {
+# Echo a run's own lines and return its one value of each figure
+proc figures {log prefix names} {
     set stream [open $log]
     set text [read $stream]
     close $stream
-    set values {}
+    set values [dict create]
     foreach line [split $text \n] {
-        if {[regexp "^${name} = (\\d+)\$" $line -> value]} {
-            lappend values $value
+        if {[regexp {^(\w+) = (-?\d+(\.\d+)?)$} $line -> name value] && $name in $names} {
+            dict lappend values $name $value
         } elseif {[string match "${prefix}*" $line] || [string match "model:*" $line]} {
             puts $line
         }
     }
-    if {[llength $values] != 1} {
-        fail "$log prints $name [llength $values] times, once expected"
+    set result {}
+    foreach name $names {
+        set count [expr {[dict exists $values $name] ? [llength [dict get $values $name]] : 0}]
+        if {$count != 1} {
+            fail "$log prints $name $count times, once expected"
+        }
+        lappend result $name [dict get $values $name]
     }
-    return [lindex $values 0]
+    return $result
 }
 
 foreach source [list $rtl {*}$model $bench $reset_test $params] {
@@ -71,7 +76,8 @@ run "building the logic bench with Verilator" [file join $work logic_bench_build
 set bench_log [file join $work logic_bench.log]
 run "running the logic bench" $bench_log \
     [file join $objects logic_bench] +params=$params +seed=1 +noise=0
-set bench_failures [figure $bench_log "logic_bench:" bench_failures]
+set bench_figures [figures $bench_log "logic_bench:" \
+    {bench_failures release_hold_min_ns release_hold_max_ns release_valid_min_ns release_valid_max_ns}]
 
 # Build and run the reset test in Icarus
 set vvp_file [file join $work reset_test.vvp]
@@ -80,7 +86,8 @@ run "building the reset test with Icarus" [file join $work reset_test_build.log]
     iverilog -g2012 -s reset_test -o $vvp_file $reset_test $rtl
 set reset_log [file join $work reset_test.log]
 run "running the reset test" $reset_log vvp -N $vvp_file
-set reset_unknown [figure $reset_log "reset_test:" reset_unknown_outputs]
+set reset_figures [figures $reset_log "reset_test:" {reset_unknown_outputs reset_wrong_values}]
 
-puts "bench_failures = $bench_failures"
-puts "reset_unknown_outputs = $reset_unknown"
+foreach {name value} [list {*}$bench_figures {*}$reset_figures] {
+    puts "$name = $value"
+}

@@ -5,6 +5,7 @@
 module model_bench;
 
   localparam real CLOCK_PERIOD_NS = 62.5;
+  localparam real RESET_NS = 10.0;
   localparam real RELEASE_NS = 20.0;
   localparam real INPUT_CM = 0.9;
   localparam real PI = 3.141592653589793;
@@ -22,6 +23,7 @@ module model_bench;
   localparam real RAMP_OVERRANGE = 1.05;
 
   logic       clk;
+  logic       rst_n;
   logic       pd;
   logic       comp;
   logic       sample;
@@ -61,6 +63,12 @@ module model_bench;
   initial begin
     clk = 0;
     forever #(CLOCK_PERIOD_NS / 2.0) clk = ~clk;
+  end
+
+  // Hold rst_n low for the first 10 ns, with pd high
+  initial begin
+    rst_n = 0;
+    #(RESET_NS) rst_n = 1;
   end
 
   // Differential input and its slope (V/us) at time t

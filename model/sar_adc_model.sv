@@ -5,6 +5,7 @@
 // The SAR logic of rtl/sar_control.sv around the real-number model of the analog blocks
 module sar_adc_model (
     input  logic       clk,
+    input  logic       rst_n,
     input  logic       pd,
     input  real        vin_p,
     input  real        vin_n,
@@ -26,6 +27,7 @@ module sar_adc_model (
 
   sar_control control (
       .clk   (clk),
+      .rst_n (rst_n),
       .pd    (pd),
       .comp  (comp),
       .sample(sample),

@@ -2,6 +2,7 @@
 
 module sar_control (
     input  logic       clk,
+    input  logic       rst_n,
     input  logic       pd,
     input  logic       comp,
     output logic       sample,
@@ -21,6 +22,7 @@ module sar_control (
   // The input is tracked during power-down already, so the count resumes at cycle 2.
   localparam logic [3:0] WAKE_CYCLE = 4'd2;
 
+  logic       stop;
   logic [1:0] release_sync;
   logic       run_n;
   logic [3:0] cycle;
@@ -28,13 +30,17 @@ module sar_control (
   logic       hold;
   logic       strobe_enable;
   logic       plates_clear;
-  logic [9:0] decisions;
   logic [8:0] up_state;
   logic [8:0] dn_state;
+  logic [9:1] decisions;
+  logic       last_decision;
+  logic       capture;
 
-  // Synchronise the release of pd
-  always_ff @(posedge clk or posedge pd) begin
-    if (pd) release_sync <= 2'b00;
+  // Synchronise the release of pd and rst_n
+  assign stop = pd | ~rst_n;
+
+  always_ff @(posedge clk or posedge stop) begin
+    if (stop) release_sync <= 2'b00;
     else release_sync <= {release_sync[0], 1'b1};
   end
 
@@ -46,14 +52,12 @@ module sar_control (
       cycle        <= WAKE_CYCLE;
       track        <= 1'b1;
       plates_clear <= 1'b0;
-      code         <= '0;
       valid        <= 1'b0;
     end else begin
       cycle        <= (cycle == LAST_CYCLE) ? 4'd0 : cycle + 4'd1;
       track        <= (cycle == LAST_CYCLE) || (cycle < HOLD_CYCLE);
       plates_clear <= (cycle == LAST_DECISION);
-      valid        <= (cycle == LAST_DECISION);
-      if (cycle == LAST_DECISION) code <= decisions;
+      valid        <= capture;
     end
   end
 
@@ -62,13 +66,11 @@ module sar_control (
     if (run_n) begin
       hold          <= 1'b0;
       strobe_enable <= 1'b0;
-      decisions     <= '0;
       up_state      <= '0;
       dn_state      <= '0;
     end else begin
       hold          <= (cycle == HOLD_CYCLE);
       strobe_enable <= (cycle >= HOLD_CYCLE) && (cycle < LAST_DECISION);
-      if (cycle >= FIRST_DECISION && cycle <= LAST_DECISION) decisions[LAST_DECISION-cycle] <= comp;
       if (cycle >= FIRST_DECISION && cycle <= LAST_MOVE) begin
         if (comp) dn_state[LAST_MOVE-cycle] <= 1'b1;
         else up_state[LAST_MOVE-cycle] <= 1'b1;
@@ -78,6 +80,27 @@ module sar_control (
         dn_state <= '0;
       end
     end
+  end
+
+  // Keep the decisions and the capture through pd
+  // pd must not reach these registers: a pd after the last decision would otherwise race the capture
+  // edge and could leave code with some bits old and some new. Such a conversion completes instead.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      decisions     <= '0;
+      last_decision <= 1'b0;
+      capture       <= 1'b0;
+    end else begin
+      if (cycle >= FIRST_DECISION && cycle <= LAST_MOVE) decisions[LAST_DECISION-cycle] <= comp;
+      last_decision <= comp;
+      capture       <= (cycle == LAST_DECISION);
+    end
+  end
+
+  // Load the code at the start of cycle 15
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) code <= '0;
+    else if (capture) code <= {decisions, last_decision};
   end
 
   // Combine the two edges into the outputs

@@ -4,7 +4,7 @@
 
 // vlnggen reorders the ports of a module, so the wrapper has exactly one input and one output vector.
 module sar_control_cosim (
-    input  logic [2:0]  inputs,
+    input  logic [3:0]  inputs,
     output logic [30:0] outputs
 );
 
@@ -16,7 +16,8 @@ module sar_control_cosim (
   logic       valid;
 
   sar_control control (
-      .clk   (inputs[2]),
+      .clk   (inputs[3]),
+      .rst_n (inputs[2]),
       .pd    (inputs[1]),
       .comp  (inputs[0]),
       .sample(sample),

@@ -12,6 +12,8 @@ CASES = ROOT / "tests" / "cases"
 LOG = CASES / "flow_route.log"
 METRICS = CASES / "flow_route.json"
 REPORT = CASES / "flow_route_drc.rpt"
+ARRIVAL = CASES / "flow_arrival.log"
+ARRIVAL_FIGURES = "code_min 2.1500 code_max 2.5100 valid_min 2.0500 valid_max 2.6000"
 
 RUNNER = f"source {{{FIGURES}}}\nputs [{{*}}$argv]\n"
 VIOLATION = "  violation type: Short\n\tsrcs: net1 net2 \n\tbbox = ( 1.0, 2.0 ) - ( 1.2, 2.2 ) on Layer met1\n"
@@ -107,6 +109,50 @@ class FlowFigures(unittest.TestCase):
         self.assertFails("no slack to take the worst of", "worst_slack", "")
         self.assertFails("slack 'nan' is not a number", "worst_slack", "1.5 nan")
         self.assertFails("slack '1.5x' is not a number", "worst_slack", "1.5x 0.2")
+
+    def test_comp_slack(self):
+        print("flow figures: comp slack of the slow and fast corners, and missing or garbled ones")
+        self.assertFigure("19.3514", "comp_slack", CASES / "flow_slack_slow.log")
+        self.assertFigure("27.8112", "comp_slack", CASES / "flow_slack_fast.log")
+        negative = self.write("negative.log", "corner_comp_slack_ns = -0.7500\n")
+        self.assertFigure("-0.7500", "comp_slack", negative)
+        for name, text in (("none.log", "corner_setup_slack_ns = 1.5009\ncorner_hold_slack_ns = 0.6079\n"),
+                           ("nan.log", "corner_comp_slack_ns = nan\n"), ("word.log", "corner_comp_slack_ns = met\n")):
+            path = self.write(name, text)
+            self.assertFails(f"no comp slack in {path}", "comp_slack", path)
+        absent = self.folder / "absent.log"
+        self.assertFails(f"missing {absent}", "comp_slack", absent)
+
+    def test_output_arrivals(self):
+        print("flow figures: arrival of code and valid, least of min paths and most of max paths")
+        self.assertFigure(ARRIVAL_FIGURES, "output_delays", ARRIVAL)
+        lines = ARRIVAL.read_text().splitlines()
+        self.assertFigure(ARRIVAL_FIGURES, "output_delays", self.write("reversed.log", "\n".join(lines[::-1]) + "\n"))
+
+    def test_output_arrivals_in_both_orders(self):
+        print("flow figures: two arrivals of one port in both orders")
+        lines = [line for line in ARRIVAL.read_text().splitlines() if not line.startswith("output_arrival code[3] ")]
+        for first, second in (("1.0000", "3.0000"), ("3.0000", "1.0000")):
+            extra = [f"output_arrival code[3] {kind} {value}" for kind in ("min", "max") for value in (first, second)]
+            path = self.write(f"order_{first}.log", "\n".join(lines + extra) + "\n")
+            self.assertFigure("code_min 1.0000 code_max 3.0000 valid_min 2.0500 valid_max 2.6000", "output_delays", path)
+
+    def test_missing_or_garbled_arrivals_fail(self):
+        print("flow figures: missing port, missing kind, garbled, negative and non-finite arrivals")
+        lines = ARRIVAL.read_text().splitlines()
+        no_bit = self.write("no_bit.log", "\n".join(l for l in lines if "code[5]" not in l) + "\n")
+        self.assertFails(f"no min arrival of code[5] in {no_bit}", "output_delays", no_bit)
+        no_max = self.write("no_max.log", "\n".join(l for l in lines if not l.startswith("output_arrival valid max")) + "\n")
+        self.assertFails(f"no max arrival of valid in {no_max}", "output_delays", no_max)
+        for name, bad in (("word", "output_arrival code[1] max fast"), ("nan", "output_arrival valid min nan"),
+                          ("negative", "output_arrival code[2] min -0.1000"), ("zero", "output_arrival code[2] min 0"),
+                          ("kind", "output_arrival code[2] typ 2.0000"), ("short", "output_arrival valid 2.0000")):
+            path = self.write(f"{name}.log", "\n".join(lines + [bad]) + "\n")
+            self.assertFails(f"garbled arrival in {path}: {bad}", "output_delays", path)
+        empty = self.write("empty.log", "")
+        self.assertFails(f"no min arrival of valid in {empty}", "output_delays", empty)
+        absent = self.folder / "absent.log"
+        self.assertFails(f"missing {absent}", "output_delays", absent)
 
 
 if __name__ == "__main__":
