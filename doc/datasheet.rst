@@ -86,7 +86,7 @@ Digital interface
 
 The logic runs on clk alone. Its inputs reach it through kit buffers in the interface cells (clkbuf_2 on clk, buf_2 on pd and rst_n), and code and valid leave the routed logic through its own output buffers. Every digital pin swings between vss and vdd.
 
-The figures in this section come from single ``signoff sim`` runs of the benches named beside them, made on the logic and benches as this section describes them, and not from the clean-clone run of the table above. Each names its source: the RTL (logic bench), the routed logic (flow), the Liberty of the kit, or transistor simulation of the schematic blocks with the extracted array.
+The figures in this section come from single ``signoff sim`` runs of the benches named beside them, made on commit 8df3eb8 of the logic and benches, and not from the clean-clone run of the table below. Each names its source: the RTL (logic bench), the routed logic (flow), the Liberty of the kit, or transistor simulation of the schematic blocks with the extracted array.
 
 Reset and power-down
 ~~~~~~~~~~~~~~~~~~~~
@@ -224,7 +224,7 @@ With pd high, a running clock still toggles the clock buffer and the clock pins 
      - 8.1
      - 18.1
 
-The figures come from ``signoff sim signoff/iloburstsar.toml powerdown --corner CORNER``, on the schematic blocks with the extracted array and the synthesised logic on kit transistors. They include the logic's supply, and the running-clock figure is averaged over 8 cycles. The ss_cold run prints its figures but signoff reports the row as not measured, because 0.0027 uA against a 5 uA limit looks to it like a unit error.
+The figures come from ``signoff sim signoff/iloburstsar.toml powerdown --corner CORNER``, on the schematic blocks with the extracted array and the synthesised logic on kit transistors. They include the logic's supply, and the running-clock figure is averaged over 8 cycles. The powerdown bench prints its currents in uA, and the configuration tells signoff so (as_printed), because 0.0027 uA against a 5 uA limit would otherwise look like a missing unit prefix.
 
 Pin capacitance
 ~~~~~~~~~~~~~~~
@@ -254,15 +254,15 @@ Electrical characteristics
 
 The table below holds every row of the specification at the corners tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high resistors and capacitors) and ff_hot (ff, 85 C, 1.98 V, low resistors and capacitors). Min and max are taken over the corners and, where a row has a mismatch set, over its samples. Typical is the tt value without mismatch. The source says where each figure comes from:
 
-* model: the real-number model, with its parameters from block simulations at the same corner and mismatch sample.
+* model: the real-number model, with its parameters from block simulations at the same corner. Over the mismatch set each block simulation draws its own mismatch, independent of the other blocks and of the converter's die. That is a valid sample for DNL, INL and SNDR, but a sample of the model is not one die.
 * schematic, extracted array: transistor simulation of the schematic blocks with the drawn DAC core extracted in its place.
 * RTL and routed logic: the logic's testbench and the stock OpenROAD flow.
 
-SNDR is taken at -1 dBFS and 2011/4096 of the sampling rate. Comparator noise is a .noise estimate of the comparator's integration phase, because ngspice has no periodic noise analysis. Offset is untrimmed and is reported without a limit.
+SNDR is taken at -1 dBFS and 2011/4096 of the sampling rate. Comparator noise is a .noise estimate of the comparator's integration phase, because ngspice has no periodic noise analysis. It is integrated from 244 Hz, one over a record of 4096 conversions, so that flicker noise is counted, to one over twice the integration time, which ends when the latch's pfets turn on. The model takes that figure. The table also gives the pessimistic figure with the integration ended when the latch's nfets turn on. Offset is untrimmed and is reported without a limit. Gain error is the fitted line's span over the ideal 1024 codes less 1024, and offset error is the fitted line at zero input less the ideal code centre 511.5, both from the eight DC conversions of bench convert.
 
 Every figure in the table and in the plots below comes from the ``signoff run`` of ``make test`` in one ``.ci/run`` on a clean clone of commit 35eddfc, which took 1,344 s on 8 cores. ``make test`` leaves the full report in ``build/signoff/iloburstsar/spec/table.md``.
 
-The model (model/sar_adc_model.sv) runs the very RTL of the logic around a real-number model of the analog blocks. Its parameters come from four block simulations that the model bench makes at each corner and mismatch sample (scripts/blocks.tcl):
+The model (model/sar_adc_model.sv) runs the very RTL of the logic around a real-number model of the analog blocks. Its parameters come from four block simulations that the model bench makes at each corner and mismatch sample (model/blocks.tcl):
 
 .. list-table::
    :header-rows: 1
@@ -277,9 +277,11 @@ The model (model/sar_adc_model.sv) runs the very RTL of the logic around a real-
    * - kT/C noise
      - kT over each side's top-plate capacitance at the corner's temperature
    * - Comparator offset and noise
-     - A bisection of the comparator's threshold to a few microvolts, and a .noise estimate of its integration phase at that threshold (bench/model_comparator.sp)
+     - A bisection of the comparator's threshold to a few microvolts, and a .noise estimate of its integration phase at that threshold over both windows (bench/model_comparator.sp)
 
-The model converts a 4096-point coherent sine for SNDR and a 65536-point ramp, 5% past each end, for DNL, INL and offset by code density. It is held to the transistors on six DC conversions at codes 200, 511, 512, 543, 544 and 800.
+The model converts a 4096-point coherent sine for SNDR and a 65536-point ramp, 5% past each end, for DNL, INL and offset by code density.
+
+The model is held to the transistors on six DC conversions (bench agreement). The inputs sit half an LSB, on the model's own LSB, either side of the model's transitions into codes 512, 544 and 800, which a bisection of the model with noise off finds to 0.0005 LSB. The transistor codes must equal the model's, so any disagreement of more than half an LSB fails, and each input's distance from its transition is printed beside both codes. At each corner the model takes the model bench's own block parameters. At tt the agreement also runs on two dies, mismatch seeds 6 and 7, whose comparator offsets (+8.74 mV and -4.78 mV) are among the largest of seeds 1 to 10. For these every model parameter comes from the converter's own die: the block simulations expand the whole converter first, in the order of the converter benches, and measure the array's weights and top-plate capacitances, the sampler's held error at seven DC levels and the comparator's offset inside it. They measure no noise and no slope terms, which DC conversions do not need. The offset moves the model's transitions by 3.8 LSB at seed 6, and the transistors follow to within half an LSB. Given another die's comparator offset, the model missed the transistors by 9 codes.
 
 .. include:: datasheet_table.rst
 

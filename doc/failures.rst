@@ -124,10 +124,28 @@ Held top plates leak at 1 kHz
    The first array deck of the model stepped each plate at 1 kHz, as bench dac_weights does, but with the sampling switches and the comparator in place. The held top plate's leakage of about 80 Gohm then gave a phase of 1.7e-3 rad at tt and the weights were withheld. The magnitude error of such a leak is second order (3e-6), so the deck now runs at 10 kHz, where both the leak and the Vcm gates of the held plates at ss_cold stay within a few parts in 1e3, and it withholds the weights above 5e-3 rad.
 
 Noise timing under mismatch
-   The comparator's .noise estimate times its integration phase on a strobed copy. With a fixed input of 0.22 mV, 8 of 10 mismatch samples at ss_cold never brought the common mode of the out nodes down to vdd - |Vtp|, because the offset let the latch take one side early, and the model stopped with no figure. The offset search and the timing now use the same comparator, and the timing input sits 0.22 mV past that comparator's own threshold. The nominal figures did not move (224.83 uV at ss_cold).
+   The comparator's .noise estimate times its integration phase on a strobed copy. With a fixed input of 0.22 mV, 8 of 10 mismatch samples at ss_cold never brought the common mode of the out nodes down to vdd - \|Vtp\|, because the offset let the latch take one side early, and the model stopped with no figure. The offset search and the timing now use the same comparator, and the timing input sits 0.22 mV past that comparator's own threshold. The nominal figures did not move (224.83 uV at ss_cold).
 
 Ramp short of code 0
    The code-density ramp overdrove each end by 1% of full scale (about 5 LSB). A comparator offset of 13.1 mV in one mismatch sample at ff_hot moved the whole transfer by 5.7 LSB, so code 0 was never hit and the linearity script rightly refused the record. The ramp now overdrives each end by 5%.
 
 Agreement inputs off their code centres
    The agreement bench first placed its six inputs at the centres of codes for a 2.23 mV LSB, the plan's lower bound. The extracted array's LSB is 2.29 mV at tt, so at tt the transistor codes came out as 208, 511, 512, 542, 543 and 792, and the pair meant to straddle the LSB-array carry at 543 and 544 missed it. The inputs now use the model's own LSB from the same block simulations, which gives 200, 511, 512, 543, 544 and 800 on the transistors at ss_cold.
+
+Mismatch seed after the header ignored
+   The agreement's die decks first set their mismatch seed with an ``.option seed`` line after the corner's header. ngspice keeps the first seed it reads and only warns of the second, so the decks silently stayed on the header's die. The agreement now writes its own copy of the header with the seed replaced in place, and every die deck and the transistor deck print four of the kit's draws (the comparator's input pair, one array unit, one interface-cell device), which must agree across the decks.
+
+Slow comparator bisection inside the converter
+   The first die deck of the comparator ran 14 whole-converter transients at reltol 1e-5 and took 147 s, because each operating point of the converter with the Vcm buffer awake needed dynamic gmin stepping. The deck now uses KLU, 20 ns transients with a 0.2 ns step limit and 12 bisection steps, and takes 22 to 40 s (bench agreement at tt).
+
+Logic
+-----
+
+Capture racing pd
+   pd cleared code and valid asynchronously, so a pd during cycle 15 corrupted a capture. Taking pd off code alone would have moved the race to the capture edge, where a late pd could load some new bits and keep some old ones. The decisions and a capture flag are now cleared by rst_n only, so code only ever holds a complete code, and a conversion whose tenth decision is registered when pd rises still loads its code with valid low.
+
+Reset test voided by its own stop
+   The reset test first stopped with ``$fatal`` on a wrong output value. A planted fault that the logic bench caught then voided every figure of the bench, which signoff counts as a crash rather than a catch. The test now prints its wrong values as the figure reset_wrong_values.
+
+Power-down bench CPU time
+   The first clock-running interval of bench powerdown, 16 cycles at 16 MHz, took the bench from 185 to 454 s of CPU at tt. Eight cycles give the same average (10.02 against 10.00 uA) in 248 s.
