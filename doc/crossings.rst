@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The locked corners pair slow transistors with cold, low supply and high passives, and fast transistors with hot, high supply and low passives. Each block's shortest bench was also run once at the four crossings that the specification's ranges allow, by scripts/crossings.tcl, one bench at a time (``make crossings`` runs it for every bench), with the circuits that each bench holds as committed. Every figure below comes from those runs. Each bench that holds the DAC simulates its extracted array, and the other blocks are schematic.
+The locked corners pair slow transistors with cold, low supply and high passives, and fast transistors with hot, high supply and low passives. Each block's shortest bench was also run once at the four crossings that the specification's ranges allow, by bench/crossings.tcl, one bench at a time (``make crossings`` runs it for every bench), with the circuits that each bench holds as committed. Every figure below comes from those runs. Each bench that holds the DAC simulates its extracted array, and the other blocks are schematic.
 
 .. list-table::
    :header-rows: 1

@@ -56,7 +56,7 @@ The findings R1 to R8 came from working concrete failing cases through the archi
      - The transmission-gate sampling network alone gives 36 dB SNDR near Nyquist at ss_cold, because its 24 kohm near 1 V makes the tracking lag depend on the level.
      - Breaks the SNDR row at ss_cold
      - The sampling switch is a bootstrapped nfet_01v8_lvt with no pfet in parallel.
-     - Bench sampler_sine (both switches, the array and the comparator, a -1 dBFS sine at 31/64 of the sampling rate, 64 held samples, from the power-down operating point) through scripts/spectrum.py, held by the project's row sampler_sndr (at least 70 dB) at every corner, and run at the four crossings (Crossings).
+     - Bench sampler_sine (both switches, the array and the comparator, a -1 dBFS sine at 31/64 of the sampling rate, 64 held samples, from the power-down operating point) through analysis/spectrum.py, held by the project's row sampler_sndr (at least 70 dB) at every corner, and run at the four crossings (Crossings).
    * - R10
      - Under mismatch at ss_cold the Vcm buffer's wake path waits on a bias line passed in weak inversion, and vcm is still far from its value at the first hold in three of ten seeds.
      - Risks the wake row

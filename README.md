@@ -2,7 +2,7 @@
 
 ILOBURSTSAR is a 10-bit, 1 MS/s differential SAR ADC hard IP for SKY130. It is made for a sensor readout chip that wakes on a timer, converts a short burst and goes back to sleep, so it must reach full accuracy within 2 us of leaving power-down. The input is sampled on the top plates of a split capacitive DAC, and the bottom plates use Vcm-based switching: every plate rests at Vcm, and each bit cycle moves one capacitor per side, one to VREFP and its twin to VREFN. The analog blocks are hand-written SPICE on the kit's 1.8 V devices, and the SAR control is synthesisable SystemVerilog on sky130_fd_sc_hd.
 
-Every analog block is transistors, and the whole converter converts at every corner and over mismatch. The DAC core is drawn in Magic and extracted, and every bench that holds it simulates the extraction. SNDR, DNL and INL, whose records are too long for transistor runs, are judged on a real-number SystemVerilog model whose parameters come from block simulations at the same corner and mismatch sample, and the model is held to the transistors on six DC conversions. The SAR logic has a self-checking testbench around the model, a reset test in Icarus and a run of the stock OpenROAD flow. The user guide is `doc/datasheet.rst`. What is not met is listed in `signoff/pending`.
+Every analog block is transistors, and the whole converter converts at every corner and over mismatch. The DAC core is drawn in Magic and extracted, and every bench that holds it simulates the extraction. SNDR, DNL and INL, whose records are too long for transistor runs, are judged on a real-number SystemVerilog model whose parameters come from block simulations at the same corner. Over the mismatch set each block simulation draws its own mismatch, independent of the other blocks and of the converter's die, which is a valid sample for DNL, INL and SNDR. The model is held to the transistors on six DC conversions half an LSB either side of its own transitions, at every corner and on two of the converter's own dies, where every model parameter comes from that die. The SAR logic has a self-checking testbench around the model, a reset test in Icarus and a run of the stock OpenROAD flow. The user guide is `doc/datasheet.rst`. What is not met is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -30,9 +30,10 @@ vin_n --100R-- sample_switch --- top_n ---+   inn    | + SR latch |             
 | vrefp, vrefn | in | References, 1.5 V and 0.3 V, fed through 50 ohm to 12.6 pF on chip each |
 | vcm_ref | in | 0.9 V reference for the Vcm buffer, gate load only |
 | ibias | in | 5 uA bias current into the pin |
-| pd | in | Power-down, active high, asynchronous; its release is synchronised to clk |
+| pd | in | Power-down, active high, asynchronous; it resets the sequencer only, and its release is synchronised to clk |
+| rst_n | in | Power-on reset, active low, asynchronous; it clears every register, code included |
 | clk | in | 16 MHz clock, 16 cycles a conversion |
-| code[9:0] | out | Offset-binary code, updated at cycle 15 |
+| code[9:0] | out | Offset-binary code, updated at cycle 15 and kept through pd |
 | valid | out | High for cycle 15, when a new code is on code[9:0] |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
@@ -53,9 +54,11 @@ A conversion takes 16 cycles of the 16 MHz clock, one sample a microsecond. Cycl
 
 ### Power-down
 
-While pd is high the logic is held in reset, with strobe low, every driver on vcm and sample high. Every current of the Vcm buffer is off except the bias diode, which keeps the 5 uA of the ibias pin on its path to vss, and vcm is pulled to vss. Each sampling switch holds its bootstrap capacitor in its charge phase, so the capacitor is full at the first track whatever the length of the sleep. Meanwhile a small device keeps the top plate near the input, and the bridge reset stays closed. The comparator is dynamic and draws nothing with strobe low.
+Hold rst_n low at power-up. It clears every register, so code reads 0 and valid is low.
 
-The release of pd is synchronised to clk by two flip-flops, and the count resumes at cycle 2, so the first hold falls 0.22 to 0.28 us after release and the first code is valid about 0.88 us after release. The Vcm buffer's wake source charges vcm at release and stops once the loop has taken over, so vcm is within 50 mV of its final value at the earliest first hold. Keep the clock running through the release, because the synchroniser and the count need its edges.
+While pd is high the sequencer is held in reset, with valid and strobe low, every driver on vcm and sample high. Every current of the Vcm buffer is off except the bias diode, which keeps the 5 uA of the ibias pin on its path to vss, and vcm is pulled to vss. Each sampling switch holds its bootstrap capacitor in its charge phase, so the capacitor is full at the first track whatever the length of the sleep. Meanwhile a small device keeps the top plate near the input, and the bridge reset stays closed. The comparator is dynamic and draws nothing with strobe low. code keeps its last value through pd, so a code announced by valid can still be read after pd rises. A conversion whose tenth decision is registered when pd rises (after the falling edge of cycle 14) still loads its code at the next rising edge, with valid low. Stop the clock in power-down to reach the power-down current, because a running clock draws about 10 uA at tt in the clock buffer and the flip-flops.
+
+The release of pd is synchronised to clk by two flip-flops, and the count resumes at cycle 2, so the first hold falls 0.22 to 0.28 us after release and the first code is valid about 0.88 us after release. The Vcm buffer's wake source charges vcm at release and stops once the loop has taken over, so vcm is within 50 mV of its final value at the earliest first hold. Keep the clock running through the release, because the synchroniser and the count need its edges. The datasheet's section Digital interface gives the output delays, the capture edge, the release latency over every phase, the clock range, the minimum pd pulse and the pin capacitances.
 
 ## Results
 
@@ -177,30 +180,30 @@ Run each block's shortest bench at the four crossings of the specification's ran
 
 ## Testbench CPU time
 
-Each bench was run once at tt with one thread, with the circuits and decks of commit 1198883, by `signoff sim ... --samples 0` under `/usr/bin/time`, six or seven at a time on 8 cores, so the times are a little high. A bench with rows that carry `at` runs those cases too, which the count gives. The budget is the plan's for each bench.
+Each bench was run once at tt with one thread, with the circuits and decks of commit c895f35, by `signoff sim ... --samples 0` under `/usr/bin/time`, six at a time on 8 cores, so the times are a little high. A bench with rows that carry `at` runs those cases too, which the count gives. The budget is the plan's for each bench.
 
 | Bench | Cases | CPU time | Budget |
 |---|---|---|---|
-| convert | 1 | 380 s | 180 s |
-| wake | 1 | 124 s | 180 s |
-| droop | 1 | 122 s | 180 s |
-| supply | 1 | 575 s | 600 s |
-| powerdown | 1 | 110 s | 180 s |
-| vcm_loop | 1 | 74 s | none |
-| vcm_replica_loop | 1 | 3.9 s | none |
-| vcm_op | 1 | 3.8 s | none |
+| convert | 1 | 382 s | 180 s |
+| wake | 1 | 137 s | 180 s |
+| droop | 1 | 119 s | 180 s |
+| supply | 1 | 603 s | 600 s |
+| powerdown | 1 | 235 s | 180 s |
+| vcm_loop | 1 | 76 s | none |
+| vcm_replica_loop | 1 | 3.7 s | none |
+| vcm_op | 1 | 3.4 s | none |
 | vcm_startup | 1 | 29 s | none |
-| sampler_sine | 3 | 184 s | none |
-| sampler | 1 | 5.9 s | none |
-| comparator | 1 | 39 s | none |
-| cdac_op | 1 | 28 s | none |
-| dac_step | 1 | 41 s | none |
-| dac_weights | 1 | 4.3 s | none |
-| model | 1 | 40 s | 90 s |
-| agreement | 1 | 285 s | 240 s |
-| logic | 1 | 11 s | none |
-| flow | 1 | 145 s | none |
+| sampler_sine | 3 | 199 s | none |
+| sampler | 1 | 6.2 s | none |
+| comparator | 1 | 40 s | none |
+| cdac_op | 1 | 23 s | none |
+| dac_step | 1 | 32 s | none |
+| dac_weights (cdac) | 1 | 4.5 s | none |
+| model | 1 | 42 s | 90 s |
+| agreement | 1 | 258 s | 240 s |
+| logic | 1 | 21 s | none |
+| flow | 1 | 141 s | none |
 
-The last four were measured with `/usr/bin/time` on `signoff sim` at tt, three or four runs at a time, on the working tree just before commit 53685b2. The model's block simulations take about 33 s of model's 40 s and the model itself under 2 s. model runs at each corner and at each of ten mismatch samples, 33 runs in all.
+The model's block simulations take about 35 s of model's 42 s and the model itself under 2 s. model runs at each corner and at each of ten mismatch samples, 33 runs in all. agreement runs at each corner and at its two dies at tt, where its die decks add about 80 s (347 and 447 s in single runs on the working tree just before commit 732b3e4, under heavier load). The logic bench now checks 125 releases of pd and every half cycle of pd entry, and powerdown runs 8 cycles of a running clock beside its two stopped intervals.
 
-convert and agreement are over their budgets, because they need their eight and six conversions, and the overruns are listed in `signoff/pending`. wake now runs three conversions and droop two judged ones, so that their mismatch runs at ss_cold and ff_hot fit in CI. The supply deck runs at a relative tolerance of 1e-3, which its averaged figures allow.
+convert, agreement, powerdown and supply are over their budgets. convert and agreement need their eight and six conversions, supply its four, and powerdown its clock-running interval. The overruns are listed in `signoff/pending`. wake runs three conversions and droop two judged ones, so that their mismatch runs at ss_cold and ff_hot fit in CI. The supply deck runs at a relative tolerance of 1e-3, which its averaged figures allow, and agreement's transistor deck uses KLU.
