@@ -46,7 +46,7 @@ The findings R1 to R8 came from working concrete failing cases through the archi
      - The SNDR budget understated the bridge node's INL sawtooth and the mismatch DNL at the major transitions.
      - Costs margin on the model rows
      - Cx at most 0.2 Cu with the LSB array and bridge clustered at the centre, comparator noise at most 0.3 mV rms, sampler distortion at most -70 dBc.
-     - ``make bridge-sweep`` runs the model at every corner with Cx at 0, at the extracted value (4.8 fF) and at twice it, and writes SNDR and the INL sawtooth into doc/bridge_sweep.rst. SNDR stays at 58.7 dB or more at twice the extracted value.
+     - ``make bridge-sweep`` runs the model at every corner with Cx at 0, at the extracted value (4.8 fF) and at twice it, and writes SNDR and the INL sawtooth into doc/bridge_sweep.rst. SNDR stays at 58.47 dB or more at twice the extracted value (model, run of commit f66f26f).
    * - R8
      - The benches at their CPU ceilings, the planted faults and the build add up to more than the 30-minute aim of CI.
      - Risks the CI time aim
