@@ -406,6 +406,38 @@ proc same_die {reference marks source} {
     }
 }
 
+# Write a parameter file for the model, one name = value line each
+proc write_parameters {parameters path args} {
+    set stream [open $path w]
+    foreach line $args {
+        puts $stream "# $line"
+    }
+    dict for {name value} $parameters {
+        puts $stream "$name = $value"
+    }
+    close $stream
+    say "parameters in $path"
+}
+
+# Take each side's top-plate capacitance and its nine capacitors from an array deck's weights
+proc array_parameters {parameters_name dac source} {
+    upvar $parameters_name parameters
+    foreach side {p n} {
+        set top [number $dac ctop_$side $source]
+        if {$top < 0.5e-12 || $top > 2e-12} {
+            fail "$source ctop_$side = $top F is outside 0.5 to 2 pF"
+        }
+        dict set parameters ctop_$side $top
+        for {set k 0} {$k < 9} {incr k} {
+            set weight [number $dac weight_${side}_$k $source]
+            if {$weight <= 0 || $weight >= 1} {
+                fail "$source weight_${side}_$k = $weight is outside 0 to 1"
+            }
+            dict set parameters cap_${side}_$k [expr {$weight*$top}]
+        }
+    }
+}
+
 # Simulate the blocks on the converter's own die and write the model's parameter file
 # The die decks measure no noise and no slope, so kT/C, comparator noise and the sampler's slope
 # terms are written as zero. The agreement converts DC inputs with noise off.
@@ -423,20 +455,7 @@ proc die_parameters {} {
     if {[number $dac phase_max die_dac] > 5e-3 || [number $dac cross_max die_dac] > 1e-3} {
         fail "the array's steps are loaded or cross over to the other side (die_dac phase_max, cross_max)"
     }
-    foreach side {p n} {
-        set top [number $dac ctop_$side die_dac]
-        if {$top < 0.5e-12 || $top > 2e-12} {
-            fail "die_dac ctop_$side = $top F is outside 0.5 to 2 pF"
-        }
-        dict set parameters ctop_$side $top
-        for {set k 0} {$k < 9} {incr k} {
-            set weight [number $dac weight_${side}_$k die_dac]
-            if {$weight <= 0 || $weight >= 1} {
-                fail "die_dac weight_${side}_$k = $weight is outside 0 to 1"
-            }
-            dict set parameters cap_${side}_$k [expr {$weight*$top}]
-        }
-    }
+    array_parameters parameters $dac die_dac
 
     # Fit the held error of DC inputs against level
     set sampler [run_deck die_sampler]
@@ -495,14 +514,9 @@ proc die_parameters {} {
 
     # Write the model's parameters
     set parameter_file [file join $work die.params]
-    set stream [open $parameter_file w]
-    puts $stream "# Model parameters from the converter's own die at corner $corner, seed $seed"
-    puts $stream "# Written by model/blocks.tcl, noise and slope terms left at zero"
-    dict for {name value} $parameters {
-        puts $stream "$name = $value"
-    }
-    close $stream
-    say "die parameters in $parameter_file"
+    write_parameters $parameters $parameter_file \
+        "Model parameters from the converter's own die at corner $corner, seed $seed" \
+        "Written by model/blocks.tcl, noise and slope terms left at zero"
 
     # Print the block figures
     puts [format "die_ctop_p_ff = %.4f" [expr {[dict get $parameters ctop_p]*1e15}]]
@@ -526,20 +540,7 @@ proc block_parameters {bridge_scale} {
     if {[number $dac phase_max model_dac] > 5e-3 || [number $dac cross_max model_dac] > 1e-3} {
         fail "the array's steps are loaded or cross over to the other side (model_dac phase_max, cross_max)"
     }
-    foreach side {p n} {
-        set top [number $dac ctop_$side model_dac]
-        if {$top < 0.5e-12 || $top > 2e-12} {
-            fail "ctop_$side = $top F is outside 0.5 to 2 pF"
-        }
-        dict set parameters ctop_$side $top
-        for {set k 0} {$k < 9} {incr k} {
-            set weight [number $dac weight_${side}_$k model_dac]
-            if {$weight <= 0 || $weight >= 1} {
-                fail "weight_${side}_$k = $weight is outside 0 to 1"
-            }
-            dict set parameters cap_${side}_$k [expr {$weight*$top}]
-        }
-    }
+    array_parameters parameters $dac model_dac
 
     # Fit the sampler's held error against level and slope
     set sampler [run_deck model_sampler]
@@ -603,14 +604,9 @@ proc block_parameters {bridge_scale} {
 
     # Write the model's parameters
     set parameter_file [file join $work model.params]
-    set stream [open $parameter_file w]
-    puts $stream "# Model parameters from the block simulations of corner [environment SIGNOFF_CORNER], seed $seed"
-    puts $stream "# Written by model/blocks.tcl"
-    dict for {name value} $parameters {
-        puts $stream "$name = $value"
-    }
-    close $stream
-    say "parameters in $parameter_file"
+    write_parameters $parameters $parameter_file \
+        "Model parameters from the block simulations of corner [environment SIGNOFF_CORNER], seed $seed" \
+        "Written by model/blocks.tcl"
 
     # Print the block figures
     puts [format "ctop_p_ff = %.4f" [expr {[dict get $parameters ctop_p]*1e15}]]

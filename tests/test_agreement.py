@@ -2,13 +2,12 @@
 
 import os
 import shutil
-import subprocess
-import tempfile
 import unittest
 from pathlib import Path
 
+from blocks_harness import BlocksCase
+
 ROOT = Path(__file__).resolve().parents[1]
-BLOCKS = ROOT / "model" / "blocks.tcl"
 CASES = ROOT / "tests" / "cases"
 
 # An ideal quantizer of 2 mV steps whose transition into code k sits at (k - 512)*2 mV + 0.7 mV
@@ -19,27 +18,7 @@ QUANTIZER = """proc quantizer {input} {
 CUBIC = (2e-5, -3e-4, 1e-5, -5e-5)
 
 
-class Agreement(unittest.TestCase):
-    def setUp(self):
-        self.folder = Path(tempfile.mkdtemp()).resolve()
-        self.addCleanup(shutil.rmtree, self.folder)
-
-    def tcl(self, body, *words, environment=None):
-        script = self.folder / "script.tcl"
-        script.write_text(f"source {{{BLOCKS}}}\n{body}\n")
-        result = subprocess.run(["tclsh", str(script), *map(str, words)], capture_output=True, text=True,
-                                timeout=60, env=environment)
-        return result.returncode, result.stdout.strip(), result.stderr
-
-    def assertRuns(self, body, *words, environment=None):
-        status, out, err = self.tcl(body, *words, environment=environment)
-        self.assertEqual(status, 0, err)
-        return out
-
-    def assertFails(self, message, body, *words, environment=None):
-        status, out, err = self.tcl(body, *words, environment=environment)
-        self.assertEqual(status, 1, out)
-        self.assertIn(f"model: error: {message}", err)
+class Agreement(BlocksCase):
 
     # Codes printed by the model
 
@@ -190,7 +169,6 @@ class Agreement(unittest.TestCase):
                 values[name.strip()] = float(value)
         return values
 
-    @unittest.skipUnless(shutil.which("ngspice"), "ngspice is not installed")
     def test_die_parameters(self):
         print("agreement: die parameters from stand-in decks with known weights, a known cubic and an offset")
         body, environment = self.die()
@@ -212,7 +190,6 @@ class Agreement(unittest.TestCase):
         self.assertIn("die_sampler_error_max_mv = 0.3800", out)
         self.assertTrue(out.endswith("die.params {1.5e-03 -2.5e-03 3.44e-14 2.0e-02}"), out)
 
-    @unittest.skipUnless(shutil.which("ngspice"), "ngspice is not installed")
     def test_die_parameters_refuse_another_die_and_bad_decks(self):
         print("agreement: die decks on another die, with vcm off and with a garbled hold")
         body, environment = self.die(comparator="die_comparator_other_die.sp")

@@ -2,13 +2,12 @@
 
 import os
 import shutil
-import subprocess
-import tempfile
 import unittest
 from pathlib import Path
 
+from blocks_harness import BlocksCase
+
 ROOT = Path(__file__).resolve().parents[1]
-BLOCKS = ROOT / "model" / "blocks.tcl"
 CASES = ROOT / "tests" / "cases"
 HEADER = CASES / "blocks_header.sp"
 NETLIST = CASES / "blocks_netlist.sp"
@@ -22,27 +21,7 @@ def basis(level, slope):
     return (1.0, level, level**2, level**3, slope, slope * level, slope * level**2)
 
 
-class Blocks(unittest.TestCase):
-    def setUp(self):
-        self.folder = Path(tempfile.mkdtemp()).resolve()
-        self.addCleanup(shutil.rmtree, self.folder)
-
-    def tcl(self, body, *words, environment=None):
-        script = self.folder / "script.tcl"
-        script.write_text(f"source {{{BLOCKS}}}\n{body}\n")
-        result = subprocess.run(["tclsh", str(script), *map(str, words)], capture_output=True, text=True,
-                                timeout=30, env=environment)
-        return result.returncode, result.stdout.strip(), result.stderr
-
-    def assertRuns(self, body, *words, environment=None):
-        status, out, err = self.tcl(body, *words, environment=environment)
-        self.assertEqual(status, 0, err)
-        return out
-
-    def assertFails(self, message, body, *words, environment=None):
-        status, out, err = self.tcl(body, *words, environment=environment)
-        self.assertEqual(status, 1, out)
-        self.assertIn(f"model: error: {message}", err)
+class Blocks(BlocksCase):
 
     def test_fit_recovers_the_sampler_coefficients(self):
         print("blocks: sampler fit of 24 exact holds against seven known coefficients")
