@@ -3,6 +3,9 @@ Vcm droop over full-scale conversions
 .include sar_logic_cosim.sp
 .include converter_rig.sp
 
+* Solve with KLU, which takes about a third less CPU time on the whole converter
+.option klu
+
 * Inputs at the centres of codes 1015 and 8, alternating
 .param lsb=2.23m
 .param vin_high={(1015+0.5-512)*lsb}

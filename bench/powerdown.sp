@@ -3,6 +3,9 @@ Power-down current with the synthesised logic
 .include sar_logic_gates.sp
 .include converter_rig.sp
 
+* Solve with KLU, which takes about a third less CPU time on the whole converter
+.option klu
+
 * Power-down held, clock stopped low, then high, then running at 16 MHz, input at mid-scale
 * The running clock is a second source in series, whose first rise comes half a period after the
 * stopped clock's last fall, so the change leaves no runt pulse.

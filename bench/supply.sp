@@ -3,6 +3,9 @@ Supply currents at 1 MS/s with the synthesised logic
 .include sar_logic_gates.sp
 .include converter_rig.sp
 
+* Solve with KLU, which takes about a third less CPU time on the whole converter
+.option klu
+
 * Input at the centre of code 700
 .param lsb=2.23m
 .param vin_supply={(700+0.5-512)*lsb}

@@ -3,6 +3,9 @@ Wake-up from power-down with Vcm discharged
 .include sar_logic_cosim.sp
 .include converter_rig.sp
 
+* Solve with KLU, which takes about a third less CPU time on the whole converter
+.option klu
+
 * Input at the centre of code 890, near three-quarter scale and clear of the 896 transition
 .param lsb=2.23m
 .param vin_wake={(890+0.5-512)*lsb}

@@ -180,15 +180,15 @@ Run each block's shortest bench at the four crossings of the specification's ran
 
 ## Testbench CPU time
 
-Each bench was run once at tt with one thread, with the circuits and decks of commit c895f35, by `signoff sim ... --samples 0` under `/usr/bin/time`, six at a time on 8 cores, so the times are a little high. A bench with rows that carry `at` runs those cases too, which the count gives. The budget is the plan's for each bench.
+Each bench was run once at tt with one thread, with the circuits and decks of commit c895f35 and, for convert, wake, droop, supply and powerdown, with KLU as committed after it, by `signoff sim ... --samples 0` under `/usr/bin/time`, six at a time on 8 cores, so the times are a little high. A bench with rows that carry `at` runs those cases too, which the count gives. The budget is the plan's for each bench.
 
 | Bench | Cases | CPU time | Budget |
 |---|---|---|---|
-| convert | 1 | 382 s | 180 s |
-| wake | 1 | 137 s | 180 s |
-| droop | 1 | 119 s | 180 s |
-| supply | 1 | 603 s | 600 s |
-| powerdown | 1 | 235 s | 180 s |
+| convert | 1 | 306 s | 180 s |
+| wake | 1 | 106 s | 180 s |
+| droop | 1 | 114 s | 180 s |
+| supply | 1 | 351 s | 600 s |
+| powerdown | 1 | 133 s | 180 s |
 | vcm_loop | 1 | 76 s | none |
 | vcm_replica_loop | 1 | 3.7 s | none |
 | vcm_op | 1 | 3.4 s | none |
@@ -206,4 +206,4 @@ Each bench was run once at tt with one thread, with the circuits and decks of co
 
 The model's block simulations take about 35 s of model's 42 s and the model itself under 2 s. model runs at each corner and at each of ten mismatch samples, 33 runs in all. agreement runs at each corner and at its two dies at tt, where its die decks add about 80 s (347 and 447 s in single runs on the working tree just before commit 732b3e4, under heavier load). The logic bench now checks 125 releases of pd and every half cycle of pd entry, and powerdown runs 8 cycles of a running clock beside its two stopped intervals.
 
-convert, agreement, powerdown and supply are over their budgets. convert and agreement need their eight and six conversions, supply its four, and powerdown its clock-running interval. The overruns are listed in `signoff/pending`. wake runs three conversions and droop two judged ones, so that their mismatch runs at ss_cold and ff_hot fit in CI. The supply deck runs at a relative tolerance of 1e-3, which its averaged figures allow, and agreement's transistor deck uses KLU.
+convert and agreement are over their budgets, because they need their eight and six conversions, and the overruns are listed in `signoff/pending`. wake runs three conversions and droop two judged ones, so that their mismatch runs at ss_cold and ff_hot fit in CI. The supply deck runs at a relative tolerance of 1e-3, which its averaged figures allow. Every whole-converter deck solves with KLU, which cut supply from 603 to 351 s and powerdown from 235 to 133 s with the same figures. The smaller decks of the model and the sampler gained nothing from it and keep the default solver, which .noise needs in any case.
