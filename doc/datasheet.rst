@@ -260,7 +260,7 @@ The table below holds every row of the specification at the corners tt (27 C, 1.
 
 SNDR is taken at -1 dBFS and 2011/4096 of the sampling rate. Comparator noise is a .noise estimate of the comparator's integration phase, because ngspice has no periodic noise analysis. It is integrated from 244 Hz, one over a record of 4096 conversions, so that flicker noise is counted, to one over twice the integration time, which ends when the latch's pfets turn on. The model takes that figure. The table also gives the pessimistic figure with the integration ended when the latch's nfets turn on. Offset is untrimmed and is reported without a limit. Gain error is the fitted line's span over the ideal 1024 codes less 1024, and offset error is the fitted line at zero input less the ideal code centre 511.5, both from the eight DC conversions of bench convert.
 
-Every figure in the table and in the plots below comes from the ``signoff run`` of ``make test`` in one ``.ci/run`` on a clean clone of commit 35eddfc, which took 1,344 s on 8 cores. ``make test`` leaves the full report in ``build/signoff/iloburstsar/spec/table.md``.
+Every figure in the table and in the plots below comes from the ``signoff run`` of ``make test`` in one ``.ci/run`` on a clean clone of commit 8fd6bdf, which took 1,514 s on 8 cores. ``make test`` leaves the full report in ``build/signoff/iloburstsar/spec/table.md``.
 
 The model (model/sar_adc_model.sv) runs the very RTL of the logic around a real-number model of the analog blocks. Its parameters come from four block simulations that the model bench makes at each corner and mismatch sample (model/blocks.tcl):
 
@@ -296,7 +296,7 @@ The model is held to the transistors on six DC conversions (bench agreement). Th
 Power and area
 --------------
 
-At 1 MS/s and tt the converter draws 49.3 uA from vdd (89 uW at 1.8 V), of which 13.9 uA is the logic, in bench supply with the synthesised logic on kit transistors. The references draw 2.29 uA together and the bias pin 5 uA. In power-down with the clock stopped it draws 0.023 uA at tt, 0.0025 uA at ss_cold and 4.06 uA at ff_hot (bench powerdown). The Vcm buffer's wake source draws a few hundred microamperes for about 0.2 us after release.
+At 1 MS/s and tt the converter draws 49.7 uA from vdd (90 uW at 1.8 V), of which 14.5 uA is the logic, in bench supply with the synthesised logic on kit transistors. The references draw 2.29 uA together and the bias pin 5 uA. In power-down with the clock stopped it draws 0.023 uA at tt, 0.0027 uA at ss_cold and 4.06 uA at ff_hot, and with the clock running 10.0, 8.1 and 18.1 uA (bench powerdown). The Vcm buffer's wake source draws a few hundred microamperes for about 0.2 us after release.
 
 .. list-table::
    :header-rows: 1
@@ -309,7 +309,7 @@ At 1 MS/s and tt the converter draws 49.3 uA from vdd (89 uW at 1.8 V), of which
      - 10,110
      - drawn, 123.6 x 81.8 um
    * - SAR logic, placed and routed
-     - 4,421
+     - 4,442
      - stock flow on sky130hd
    * - Reference decoupling, 2 x 12.6 pF MIM
      - 12,600
@@ -334,5 +334,5 @@ The items below are measured and open. Each is listed in ``signoff/pending`` wit
 
 * vcm sits up to 8.8 mV from vcm_ref over ten mismatch seeds (bench vcm_op), against a design target of 5 mV. The droop rows still hold with this offset, at 1.05 mV or less against 1.2 mV.
 * The bootstrap's charge and pass devices see 1.986 V across their oxide at ff_hot for tens of picoseconds at each track start (bench sampler_sine), 6 mV above the highest supply.
-* The comparator's offset is 7.3 to 7.7 mV sigma over ten seeds at each corner (bench model), and its .noise estimate reaches 392 uV rms at ff_hot, against design targets of 5 mV and 300 uV. SNDR, DNL and INL hold their rows with both. The offset row is taken without mismatch. Over the mismatch set the converter's offset spans -5.8 to +5.1 LSB (bench model), nearly all of it the comparator's, so trim it in the system if you need a smaller one.
+* The comparator's offset is 7.3 to 7.7 mV sigma over ten seeds at each corner (bench model), and its .noise estimate reaches 423 uV rms at ff_hot (503 uV with the window ended at the latch nfets' onset), against design targets of 5 mV and 300 uV. SNDR, DNL and INL hold their rows with both. The offset row is taken without mismatch. Over the mismatch set the converter's offset spans -5.8 to +5.1 LSB (bench model), nearly all of it the comparator's, so trim it in the system if you need a smaller one.
 * The Vcm buffer's wake source peaks at 286 to 467 uA over ten seeds, against a design target of 150 uA. Allow for it in the supply's decoupling.

@@ -62,41 +62,47 @@ The release of pd is synchronised to clk by two flip-flops, and the count resume
 
 ## Results
 
-Every figure below comes from the `signoff run` of `make test` in one `.ci/run` on a clean clone of commit 35eddfc (ss_cold is ss, 1.62 V and -40 C with high resistors and capacitors, ff_hot is ff, 1.98 V and 85 C with low ones). The transistor rows simulate the schematic blocks with the extracted DAC core in place of spice/cdac.sp, and the logic is the Verilator model except in supply and powerdown, where it is the synthesised netlist on kit transistors. The model rows come from the real-number model, with parameters from block simulations at the same corner and sample. The datasheet, `doc/datasheet.rst`, gives every row of the specification with its min, typical and max, its bench and its source, and the full report is in `build/signoff/iloburstsar/spec/table.md` after `make test`.
+Every figure below comes from the `signoff run` of `make test` in one `.ci/run` on a clean clone of commit 8fd6bdf, which took 1,514 s on 8 cores (ss_cold is ss, 1.62 V and -40 C with high resistors and capacitors, ff_hot is ff, 1.98 V and 85 C with low ones). The transistor rows simulate the schematic blocks with the extracted DAC core in place of spice/cdac.sp, and the logic is the Verilator model except in supply and powerdown, where it is the synthesised netlist on kit transistors. The model rows come from the real-number model, with parameters from block simulations at the same corner. Over a mismatch set each block simulation draws its own mismatch, so a model sample is not one die. The datasheet, `doc/datasheet.rst`, gives every row of the specification with its min, typical and max, its bench and its source, and the full report is in `build/signoff/iloburstsar/spec/table.md` after `make test`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| SNDR at -1 dBFS near Nyquist, model (dB) | at least 56 | 59.82 | 60.17 | 59.30 | model |
-| Peak DNL over ten mismatch samples, model (LSB) | at most 0.8 | 0.28 | 0.24 | 0.34 | model |
-| Peak INL over ten mismatch samples, model (LSB) | at most 1.0 | 0.43 | 0.38 | 0.43 | model |
+| SNDR at -1 dBFS near Nyquist, model (dB) | at least 56 | 59.72 | 60.09 | 59.12 | model |
+| Peak DNL over ten mismatch samples, model (LSB) | at most 0.8 | 0.29 | 0.26 | 0.34 | model |
+| Peak INL over ten mismatch samples, model (LSB) | at most 1.0 | 0.43 | 0.42 | 0.42 | model |
 | Offset, untrimmed, model (LSB) | reported | -0.066 | -0.066 | -0.049 | model |
-| Comparator noise, rms, .noise estimate (uV) | reported | 297 | 225 | 387 | model |
+| Comparator noise, rms, .noise estimate to the latch pfets' onset (uV) | reported | 321 | 252 | 423 | model |
+| The same to the latch nfets' onset (uV) | none | 405 | 309 | 503 | model |
 | Model against transistors on six DC conversions (LSB) | at most 1 | 0 | 0 | 0 | agreement |
+| The same, inputs half an LSB from the model's transitions (LSB) | exactly 0 | 0 | 0 | 0 | agreement |
+| The same on the converter's own dies 6 and 7 (LSB) | exactly 0 | 0, 0 | | | agreement |
 | DC conversions against their fitted line (LSB) | at most 1.5 | 0.22 | 0.52 | 0.76 | convert |
-| Fitted gain of those conversions | none | 1.023 | 1.019 | 1.026 | convert |
+| Gain error of those conversions (LSB) | reported | 23.4 | 19.0 | 26.3 | convert |
+| Offset error of those conversions (LSB) | reported | -0.11 | -0.09 | 0.00 | convert |
 | First conversion after wake against the settled code (LSB) | at most 2 | 0 | 0 | 0 | wake |
-| The same over three mismatch seeds (LSB) | at most 2 | | 1 | 1 | wake |
+| The same over three mismatch seeds (LSB) | at most 2 | | 0 | 1 | wake |
 | Release of pd to the end of the first conversion (us) | at most 2 | 0.876 | 0.876 | 0.876 | wake |
-| vcm at the first hold against its settled value (mV) | gate of 50 | 16.7 | 14.9 | 16.5 | wake |
-| Vcm droop at each decision (mV) | at most 1.2 | 0.62 | 0.69 | 0.71 | droop |
-| The same over three mismatch seeds (mV) | at most 1.2 | | 1.05 | 0.84 | droop |
+| Vcm droop at each decision (mV) | at most 1.2 | 0.84 | 1.00 | 0.86 | droop |
+| The same over three mismatch seeds (mV) | at most 1.2 | | 1.06 | 0.87 | droop |
 | Phase margin of the Vcm buffer loop (deg) | at least 45 | 69.4 | 80.9 | 66.0 | vcm_loop |
 | Phase margin of the replica loop (deg) | at least 45 | 67.8 | 73.9 | 65.2 | vcm_replica_loop |
 | vcm at the earliest first hold, ten seeds, worst (mV) | at most 50 | 19.9 | 17.6 | 19.9 | vcm_op |
 | vcm - vcm_ref, ten seeds, worst magnitude (mV) | at most 5 | 8.0 | 8.2 | 8.8 (open) | vcm_op |
 | Start-up of vcm from 0, 0.6, 1.2 and 1.62 V, worst (us) | at most 1 | 0.28 | 0.39 | 0.46 | vcm_startup |
-| Supply current at 1 MS/s (uA) | at most 170 | 49.3 (logic 13.9) | | | supply |
+| Supply current at 1 MS/s (uA) | at most 170 | 49.7 | | | supply |
 | Reference current, reported (uA) | none | 2.29 | | | supply |
 | Bias current, reported (uA) | none | 5.0 | | | supply |
-| Power-down current, clock stopped (uA) | at most 5 | 0.023 | 0.0025 | 4.06 | powerdown |
+| Power-down current, clock stopped (uA) | at most 5 | 0.023 | 0.0027 | 4.06 | powerdown |
+| Power-down current, clock running at 16 MHz (uA) | none | 10.0 | 8.1 | 18.1 | powerdown |
 | SNDR of the sampling network alone (dB) | at least 70 | 94.5 | 91.2 | 95.4 | sampler_sine |
 | Peak gate-to-terminal voltage on the boosted node (V) | at most 1.98 | 1.81 | 1.63 | 1.986 (open) | sampler_sine |
 | Hold drift over 600 ns at ff, 1.62 V, 85 C (LSB) | at most 0.25 | | | 0.044 | sampler |
 | Failed checks of the logic testbench around the model | 0 | 0 | | | logic |
-| Outputs unknown after reset in Icarus | 0 | 0 | | | logic |
-| Route violations, and worst setup and hold slack at the slow and fast Liberty corners with 5% derate (ns) | 0, at least 0 | 0, 1.50, 0.112 | | | flow |
+| Outputs unknown, and of the wrong value, in the reset test | 0 | 0, 0 | | | logic |
+| Route violations, and worst setup and hold slack at the slow and fast Liberty corners with 5% derate (ns) | 0, at least 0 | 0, 1.38, 0.111 | | | flow |
 
-Rows of the sampler and of the Vcm buffer's first hold, offset and start-up are the project's own, from the plan's budgets. The two marked open are listed in `signoff/pending` with the attempts made. Comparator noise is a .noise estimate of the comparator's integration phase, because ngspice has no periodic noise analysis. The four planted faults of the converter (a swapped driver pair, a dead Vcm buffer, a missing MSB-array unit and a slip in the SAR register's bit order) each fail their row in the same run. The model's SNDR and INL sawtooth with the bridge parasitic at zero, at its extracted value and at twice it are in `doc/bridge_sweep.rst`.
+Rows of the sampler, of the Vcm buffer's first hold, offset and start-up, of the exact agreement and of the reset test's values are the project's own. The two marked open are listed in `signoff/pending` with the attempts made. Comparator noise is a .noise estimate of the comparator's integration phase, because ngspice has no periodic noise analysis. It is integrated from 244 Hz, one over a record of 4096 conversions, to one over twice the integration time. The model takes the figure whose integration ends when the latch's pfets turn on, and the figure that ends when its nfets turn on is printed beside it.
+
+The agreement places its six inputs half an LSB, on the model's own LSB, either side of the model's transitions into codes 512, 544 and 800, found by bisecting the model with noise off, and prints each input's distance from its transition beside both codes. At its two dies (mismatch seeds 6 and 7 at tt, fixed in `signoff/iloburstsar.toml` because signoff runs at least two samples) every model parameter comes from block simulations that expand the whole converter first, in the order of the converter benches, and measure the blocks inside it. Their comparator offsets, +8.74 and -4.78 mV, are among the largest of seeds 1 to 10. They move the model's transitions by -3.8 and +2.1 LSB, and the transistors give the model's codes at half an LSB. The six planted faults (a swapped driver pair, a dead Vcm buffer, a missing MSB-array unit, and three in the logic: a slip in the SAR register's bit order, a counter that wraps to cycle 1 and a valid one cycle late) each fail their row in the same run. The model's SNDR and INL sawtooth with the bridge parasitic at zero, at its extracted value and at twice it are in `doc/bridge_sweep.rst`.
 
 The DAC core is judged on its own by `signoff run signoff/cdac.toml` in the same run: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match of 144 devices and 23 ports, 123.6 x 81.8 um, and the extracted array's binary weights through the converter's own plate drivers.
 
@@ -140,7 +146,7 @@ Run the tests, which build everything from source, run the known-answer tests of
 
     make test
 
-`.ci/run` does the same from a clean clone and prints the open items and its own wall time (1,344 s on 8 cores for the run above).
+`.ci/run` does the same from a clean clone and prints the open items and its own wall time (1,514 s on 8 cores for the run above).
 
 Run each block's shortest bench at the four crossings of the specification's ranges, outside the tests (about 30 CPU-minutes):
 
