@@ -36,7 +36,7 @@ proc with_prefix {prefix script} {
         }
         ::plain_puts {*}$args
     } $prefix]
-    set status [catch {uplevel 1 $script} result options]
+    catch {uplevel 1 $script} result options
     rename ::puts {}
     rename ::plain_puts ::puts
     return -options $options $result

@@ -237,6 +237,21 @@ proc fit {rows targets} {
     return $solution
 }
 
+# Rms residual of a fit and the largest target it fits
+proc fit_quality {rows targets coefficients} {
+    set residual 0.0
+    set largest 0.0
+    foreach row $rows target $targets {
+        set estimate 0.0
+        foreach value $row coefficient $coefficients {
+            set estimate [expr {$estimate + $value*$coefficient}]
+        }
+        set residual [expr {$residual + ($target - $estimate)**2}]
+        set largest [expr {max($largest, abs($target))}]
+    }
+    return [list [expr {sqrt($residual/[llength $targets])}] $largest]
+}
+
 proc sampler_basis {level slope} {
     return [list 1.0 $level [expr {$level**2}] [expr {$level**3}] \
         $slope [expr {$slope*$level}] [expr {$slope*$level**2}]]
@@ -406,6 +421,18 @@ proc same_die {reference marks source} {
     }
 }
 
+# Run a die deck, keep its kit draws and check its operating point
+proc run_die_deck {name marks_name} {
+    upvar $marks_name marks
+    set figures [run_deck $name]
+    lappend marks $name [die_marks $figures $name]
+    set vcm_error [number $figures vcm_error_mv $name]
+    if {abs($vcm_error) > 20} {
+        fail "$name found vcm $vcm_error mV from vcm_ref, so its operating point is off"
+    }
+    return $figures
+}
+
 # Write a parameter file for the model, one name = value line each
 proc write_parameters {parameters path args} {
     set stream [open $path w]
@@ -447,22 +474,14 @@ proc die_parameters {} {
     set marks {}
 
     # Step the array's plates
-    set dac [run_deck die_dac]
-    lappend marks die_dac [die_marks $dac die_dac]
-    if {abs([number $dac vcm_error_mv die_dac]) > 20} {
-        fail "die_dac found vcm [number $dac vcm_error_mv die_dac] mV from vcm_ref, so its operating point is off"
-    }
+    set dac [run_die_deck die_dac marks]
     if {[number $dac phase_max die_dac] > 5e-3 || [number $dac cross_max die_dac] > 1e-3} {
         fail "the array's steps are loaded or cross over to the other side (die_dac phase_max, cross_max)"
     }
     array_parameters parameters $dac die_dac
 
     # Fit the held error of DC inputs against level
-    set sampler [run_deck die_sampler]
-    lappend marks die_sampler [die_marks $sampler die_sampler]
-    if {abs([number $sampler vcm_error_mv die_sampler]) > 20} {
-        fail "die_sampler found vcm [number $sampler vcm_error_mv die_sampler] mV from vcm_ref, so its operating point is off"
-    }
+    set sampler [run_die_deck die_sampler marks]
     set rows {}
     set targets {}
     for {set index 0} {[dict exists $sampler hold_$index]} {incr index} {
@@ -478,17 +497,7 @@ proc die_parameters {} {
         fail "die_sampler printed [llength $rows] holds, and the fit needs at least 5"
     }
     set coefficients [fit $rows $targets]
-    set residual 0.0
-    set largest 0.0
-    foreach row $rows target $targets {
-        set estimate 0.0
-        foreach value $row coefficient $coefficients {
-            set estimate [expr {$estimate + $value*$coefficient}]
-        }
-        set residual [expr {$residual + ($target - $estimate)**2}]
-        set largest [expr {max($largest, abs($target))}]
-    }
-    set residual [expr {sqrt($residual/[llength $targets])}]
+    lassign [fit_quality $rows $targets $coefficients] residual largest
     foreach index {0 1 2 3} coefficient $coefficients {
         dict set parameters sampler_level_$index $coefficient
     }
@@ -498,11 +507,7 @@ proc die_parameters {} {
     dict set parameters ktc_noise_v 0.0
 
     # Find the comparator's offset
-    set comparator [run_deck die_comparator]
-    lappend marks die_comparator [die_marks $comparator die_comparator]
-    if {abs([number $comparator vcm_error_mv die_comparator]) > 20} {
-        fail "die_comparator found vcm [number $comparator vcm_error_mv die_comparator] mV from vcm_ref, so its operating point is off"
-    }
+    set comparator [run_die_deck die_comparator marks]
     dict set parameters comparator_offset_v [number $comparator comparator_offset_v die_comparator]
     dict set parameters comparator_noise_v 0.0
 
@@ -564,17 +569,7 @@ proc block_parameters {bridge_scale} {
         lappend targets $error
     }
     set coefficients [fit $rows $targets]
-    set residual 0.0
-    set largest 0.0
-    foreach row $rows target $targets {
-        set estimate 0.0
-        foreach value $row coefficient $coefficients {
-            set estimate [expr {$estimate + $value*$coefficient}]
-        }
-        set residual [expr {$residual + ($target - $estimate)**2}]
-        set largest [expr {max($largest, abs($target))}]
-    }
-    set residual [expr {sqrt($residual/[llength $targets])}]
+    lassign [fit_quality $rows $targets $coefficients] residual largest
     foreach name {sampler_level_0 sampler_level_1 sampler_level_2 sampler_level_3 sampler_slope_0 sampler_slope_1 sampler_slope_2} \
             coefficient $coefficients {
         dict set parameters $name $coefficient
