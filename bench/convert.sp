@@ -1,4 +1,4 @@
-Whole converter, eight DC conversions
+Whole converter, four DC conversions
 
 .include sar_logic_cosim.sp
 .include converter_rig.sp
@@ -11,24 +11,18 @@ Whole converter, eight DC conversions
 .csparam vrefp={vrefp}
 .csparam vrefn={vrefn}
 
-* Inputs at the centres of eight codes on the budgeted LSB
+* Inputs at the centres of four codes on the budgeted LSB
+* Both ends of the range and either side of mid-scale. The agreement holds an LSB-array carry on
+* transistors at every corner, so this bench keeps to the four conversions that its line fit needs.
 * The converter's own LSB is about 2.29 mV at tt, so its codes land nearer mid-scale than these.
 .param vin1={(64+0.5-512)*lsb}
 .csparam vin1={vin1}
-.param vin2={(200+0.5-512)*lsb}
+.param vin2={(511+0.5-512)*lsb}
 .csparam vin2={vin2}
-.param vin3={(511+0.5-512)*lsb}
+.param vin3={(512+0.5-512)*lsb}
 .csparam vin3={vin3}
-.param vin4={(512+0.5-512)*lsb}
+.param vin4={(960+0.5-512)*lsb}
 .csparam vin4={vin4}
-.param vin5={(543+0.5-512)*lsb}
-.csparam vin5={vin5}
-.param vin6={(544+0.5-512)*lsb}
-.csparam vin6={vin6}
-.param vin7={(800+0.5-512)*lsb}
-.csparam vin7={vin7}
-.param vin8={(960+0.5-512)*lsb}
-.csparam vin8={vin8}
 
 * Clock, power-down release and input
 * Conversion 0 wakes the Vcm buffer and is not used. Each later input is set 50 ns after the
@@ -39,24 +33,16 @@ Vin_p vin_p_source 0 PWL(0 {vcmref+vin1/2}
 + 1331n {vcmref+vin1/2} 1341n {vcmref+vin2/2}
 + 2331n {vcmref+vin2/2} 2341n {vcmref+vin3/2}
 + 3331n {vcmref+vin3/2} 3341n {vcmref+vin4/2}
-+ 4331n {vcmref+vin4/2} 4341n {vcmref+vin5/2}
-+ 5331n {vcmref+vin5/2} 5341n {vcmref+vin6/2}
-+ 6331n {vcmref+vin6/2} 6341n {vcmref+vin7/2}
-+ 7331n {vcmref+vin7/2} 7341n {vcmref+vin8/2}
 + )
 Vin_n vin_n_source 0 PWL(0 {vcmref-vin1/2}
 + 1331n {vcmref-vin1/2} 1341n {vcmref-vin2/2}
 + 2331n {vcmref-vin2/2} 2341n {vcmref-vin3/2}
 + 3331n {vcmref-vin3/2} 3341n {vcmref-vin4/2}
-+ 4331n {vcmref-vin4/2} 4341n {vcmref-vin5/2}
-+ 5331n {vcmref-vin5/2} 5341n {vcmref-vin6/2}
-+ 6331n {vcmref-vin6/2} 6341n {vcmref-vin7/2}
-+ 7331n {vcmref-vin7/2} 7341n {vcmref-vin8/2}
 + )
 
 .control
 save v(valid) v(code_value) v(vdd)
-tran 0.5n 8.96u 0 2n
+tran 0.5n 4.96u 0 2n
 
 * Read the code at each valid
 let validn = v(valid)/v(vdd)
@@ -64,7 +50,7 @@ let lsb_ideal = 2*(vrefp - vrefn)/1024
 let ideal_lsb_mv = 1e3*lsb_ideal
 print ideal_lsb_mv
 let index = 1
-repeat 8
+repeat 4
   let rise = index + 1
   meas tran valid_time when validn=0.5 rise=$&rise
   let read_time = valid_time + 10n

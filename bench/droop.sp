@@ -24,9 +24,15 @@ Vin_n vin_n_source 0 PWL(0 {vcmref-vin_high/2}
 + 1331n {vcmref-vin_high/2} 1341n {vcmref-vin_low/2}
 + )
 
+* Step limit
+* A window's extremes are read at the solver's time points, so the figure is shown converged by halving
+* this limit once (--at step_limit=1n).
+.param step_limit=2n
+.csparam step_limit={step_limit}
+
 .control
 save v(vcm) v(vcm_ref) v(strobe) v(sample) v(vdd)
-tran 0.5n 2.96u 0 2n
+tran 0.5n 2.96u 0 $&step_limit
 
 * Settled Vcm before each hold, then its distance in every strobe window
 * The settled value is averaged over 20 ns that end 5 ns before the hold, because the sample edge itself

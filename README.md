@@ -118,7 +118,7 @@ The extraction gives 22.5 fF from each top plate and 4.8 fF from each bridge nod
 
 You need the tools in the next section on your PATH and the sky130A kit under `PDK_ROOT` (default `/opt/pdk`).
 
-Run one conversion set at typical on the eight default DC inputs, and print each code beside the ideal converter's with the gain and offset errors:
+Run one conversion set at typical on the four default DC inputs (both ends of the range and either side of mid-scale), and print each code beside the ideal converter's with the gain and offset errors:
 
     make convert
 
