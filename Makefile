@@ -11,7 +11,7 @@ LAYOUT := build/layout/cdac.gds
 MODEL := build/model/model_bench
 MODEL_SOURCES := $(RTL) model/sar_analog_model.sv model/sar_adc_model.sv model/model_bench.sv
 
-.PHONY: all cosim gates layout model unit-tests review-checks test convert crossings flow bridge-sweep datasheet-plots clean
+.PHONY: all cosim gates layout model unit-tests review-checks test convert crossings flow bridge-sweep comparator-mismatch datasheet-plots clean
 
 all: cosim gates $(LAYOUT) $(MODEL)
 
@@ -83,6 +83,21 @@ flow:
 # Run the model at every corner with the bridge parasitic at 0, 1 and 2 times its extracted value
 bridge-sweep: all
 	tclsh model/bridge_sweep.tcl
+
+# Run the comparator alone over 40 mismatch seeds at each corner, outside the tests
+# signoff runs a bench's samples on every core it may use, so the runs are held to two cores.
+MISMATCH_SAMPLES := 40
+MISMATCH_CORES ?= 0,1
+MISMATCH_CORNERS := tt ss_cold ff_hot
+comparator-mismatch:
+	@for corner in $(MISMATCH_CORNERS); do \
+		echo "comparator-mismatch: $$corner, $(MISMATCH_SAMPLES) samples"; \
+		taskset -c $(MISMATCH_CORES) signoff sim signoff/iloburstsar.toml comparator_mismatch --corner $$corner \
+			--samples $(MISMATCH_SAMPLES) --out build/comparator_mismatch/$$corner > build/comparator_mismatch_$$corner.log 2>&1 \
+			|| { tail -20 build/comparator_mismatch_$$corner.log; exit 1; }; \
+	done
+	python3 analysis/offset_stats.py --samples $(MISMATCH_SAMPLES) \
+		$(foreach corner,$(MISMATCH_CORNERS),$(corner)=build/comparator_mismatch/$(corner)/spec/comparator_mismatch)
 
 # Draw the datasheet's plots from the run folders of make test
 datasheet-plots:
