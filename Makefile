@@ -90,11 +90,12 @@ MISMATCH_SAMPLES := 40
 MISMATCH_CORES ?= 0,1
 MISMATCH_CORNERS := tt ss_cold ff_hot
 comparator-mismatch:
+	@mkdir -p build/comparator_mismatch
 	@for corner in $(MISMATCH_CORNERS); do \
 		echo "comparator-mismatch: $$corner, $(MISMATCH_SAMPLES) samples"; \
 		taskset -c $(MISMATCH_CORES) signoff sim signoff/iloburstsar.toml comparator_mismatch --corner $$corner \
-			--samples $(MISMATCH_SAMPLES) --out build/comparator_mismatch/$$corner > build/comparator_mismatch_$$corner.log 2>&1 \
-			|| { tail -20 build/comparator_mismatch_$$corner.log; exit 1; }; \
+			--samples $(MISMATCH_SAMPLES) --out build/comparator_mismatch/$$corner > build/comparator_mismatch/$$corner.log 2>&1 \
+			|| { tail -20 build/comparator_mismatch/$$corner.log; exit 1; }; \
 	done
 	python3 analysis/offset_stats.py --samples $(MISMATCH_SAMPLES) \
 		$(foreach corner,$(MISMATCH_CORNERS),$(corner)=build/comparator_mismatch/$(corner)/spec/comparator_mismatch)

@@ -281,7 +281,7 @@ The model (model/sar_adc_model.sv) runs the very RTL of the logic around a real-
 
 The model converts a 4096-point coherent sine for SNDR and a 65536-point ramp, 5% past each end, for DNL, INL and offset by code density.
 
-The model is held to the transistors on six DC conversions (bench agreement). The inputs sit half an LSB, on the model's own LSB, either side of the model's transitions into codes 512, 544 and 800, which a bisection of the model with noise off finds to 0.0005 LSB. The transistor codes must equal the model's, so any disagreement of more than half an LSB fails, and each input's distance from its transition is printed beside both codes. At each corner the model takes the model bench's own block parameters. At tt the agreement also runs on two dies, mismatch seeds 6 and 7, whose comparator offsets (+8.74 mV and -4.78 mV) are among the largest of seeds 1 to 10. For these every model parameter comes from the converter's own die: the block simulations expand the whole converter first, in the order of the converter benches, and measure the array's weights and top-plate capacitances, the sampler's held error at seven DC levels and the comparator's offset inside it. They measure no noise and no slope terms, which DC conversions do not need. The offset moves the model's transitions by 3.8 LSB at seed 6, and the transistors follow to within half an LSB. Given another die's comparator offset, the model missed the transistors by 9 codes.
+The model is held to the transistors on six DC conversions (bench agreement). The inputs sit half an LSB, on the model's own LSB, either side of the model's transitions into codes 512, 544 and 800, which a bisection of the model with noise off finds to 0.0005 LSB. The transistor codes must equal the model's, so any disagreement of more than half an LSB fails, and each input's distance from its transition is printed beside both codes. At each corner the model takes the model bench's own block parameters. At tt the agreement also runs on two dies, mismatch seeds 6 and 7, whose comparator offsets (+8.74 mV and -4.78 mV) are among the largest of seeds 1 to 10. For these the model's parameters come from the converter's own die: the block simulations expand the whole converter first, in the order of the converter benches, and measure the array's weights and top-plate capacitances, the sampler's held error at seven DC levels and the comparator's offset inside it. They measure no noise and no slope terms, which DC conversions do not need. The references and the common mode (vrefp, vrefn and vcm) are not measured on the die and stay at the corner's nominal 1.5, 0.3 and 0.9 V. The die's vcm comes from its own Vcm buffer and is only checked to lie within 20 mV of vcm_ref. The offset moves the model's transitions by 3.8 LSB at seed 6, and the transistors follow to within half an LSB. Given another die's comparator offset, the model missed the transistors by 9 codes.
 
 .. include:: datasheet_table.rst
 
@@ -334,5 +334,5 @@ The items below are measured and open. Each is listed in ``signoff/pending`` wit
 
 * vcm sits up to 8.8 mV from vcm_ref over ten mismatch seeds (bench vcm_op), against a design target of 5 mV. The droop rows still hold with this offset, at 1.05 mV or less against 1.2 mV.
 * The bootstrap's charge and pass devices see 1.986 V across their oxide at ff_hot for tens of picoseconds at each track start (bench sampler_sine), 6 mV above the highest supply.
-* The comparator's offset is 7.3 to 7.7 mV sigma over ten seeds at each corner (bench model), and its .noise estimate reaches 423 uV rms at ff_hot (503 uV with the window ended at the latch nfets' onset), against design targets of 5 mV and 300 uV. SNDR, DNL and INL hold their rows with both. The offset row is taken without mismatch. Over the mismatch set the converter's offset spans -5.8 to +5.1 LSB (bench model), nearly all of it the comparator's, so trim it in the system if you need a smaller one.
+* The comparator's offset sigma is 5.53 to 5.78 mV over 40 seeds at each corner, with 95% intervals that reach 7.43 mV at ff_hot (schematic comparator alone, ``make comparator-mismatch`` at commit e0e146b, recorded in Comparator offset over mismatch). The model bench's ten seeds give 7.3 to 7.7 mV. Its .noise estimate reaches 423 uV rms at ff_hot (503 uV with the window ended at the latch nfets' onset), against design targets of 5 mV and 300 uV. SNDR, DNL and INL hold their rows with both. The offset row is taken without mismatch. Over the mismatch set the converter's offset spans -5.8 to +5.1 LSB (bench model), nearly all of it the comparator's, so trim it in the system if you need a smaller one.
 * The Vcm buffer's wake source peaks at 286 to 467 uA over ten seeds, against a design target of 150 uA. Allow for it in the supply's decoupling.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R8 came from working concrete failing cases through the architecture, against the requirements alone, before design work began. R9 to R14 came from the first working cut, read with short runs on a copy, R15 to R19 from the change that answered them, R20 to R30 from the converter as built, with every row of the specification met, and R31 to R35 from the plan past the specification. Items marked planned belong to later work and have no test yet. The table keeps each finding with the fix that the design now carries and the test or run that covers it. Where a covering run misses its aim, it says so, and the item stands in signoff/pending.
+The findings R1 to R8 came from working concrete failing cases through the architecture, against the requirements alone, before design work began. R9 to R14 came from the first working cut, read with short runs on a copy, R15 to R19 from the change that answered them, R20 to R30 from the converter as built, with every row of the specification met, R31 to R35 from the plan past the specification, and R37 and R38 from a review of the checks that can fail. Items marked planned belong to later work and have no test yet. The table keeps each finding with the fix that the design now carries and the test or run that covers it. Where a covering run misses its aim, it says so, and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,13 @@ The findings R1 to R8 came from working concrete failing cases through the archi
      - Misses the CI time aim
      - One die only for the agreement's mismatch samples, and the model keeps its independent draws.
      - The CPU time of each bench in the README, and the wall time that .ci/run prints.
+   * - R37
+     - The comparator's offset sigma rested on ten seeds, one sample of ten dies read at three corners (7.3 to 7.7 mV), whose 95% interval is about 5.2 to 13.7 mV. A sigma of 4.02 mV at the same seeds inside the converter was taken as a gap that ten samples do not explain, though they do.
+     - The trim range and the comparator's budgets sized on a sigma known to about 40%
+     - The comparator alone over 40 fixed seeds at each corner, printing the offset sigma with its 95% interval and the threshold difference of every matched pair with its referred share. The open item on the offset budget is restated from it, and the comparator's sizing and the trim range take the interval's top, 7.43 mV at ff_hot.
+     - ``make comparator-mismatch``, outside CI, recorded in doc/comparator_mismatch.rst from the run of commit e0e146b on the schematic comparator: sigma 5.53 to 5.78 mV, the input pair 82 to 89% of the variance and the latch nfets 2 to 5%. tests/test_offset_stats.py holds the statistics to known answers and fails on a missing or garbled run log.
+   * - R38
+     - The agreement's die rows reach only the model's offset path. Their inputs sit half an LSB from the transitions, which a die's capacitor mismatch moves by about a tenth of an LSB, so a model that took the p-side weights for the n side, or dropped the die's weights, still gives the transistors' codes. The documents also said that every model parameter came from the die, while vrefp, vrefn and vcm are the corner's nominal values.
+     - A fault of the model's weights passes every row
+     - A known-answer test of the model's weights, and the README and the datasheet name vrefp, vrefn and vcm as nominal on a die.
+     - tests/test_model_weights.py (``make unit-tests``) raises cap_n_7, and in a second file cap_p_7, by 2 LSB of input and holds the shifts of the transitions into 384, 640 and 768 to the charge equation within 0.02 LSB (+2, -2 and 0 LSB). It applies tests/faults/model_p_weights_both_sides.patch to a copy of the model, builds it in about 11 s, and requires the check to fail there, where the shifts are 0 and 4 LSB.

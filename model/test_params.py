@@ -65,6 +65,18 @@ def main():
           "Unit mismatch (seed 1), bridge parasitic of 0.2 Cu, illustrative sampler error and comparator offset",
           85, caps_p, top_p, caps_n, top_n, sampler,
           [("ktc_noise_v", 1e-4), ("comparator_offset_v", 2e-3), ("comparator_noise_v", 3.9e-4)])
+
+    # Raise one weight on each side by 2 LSB of input on the same array
+    # Capacitor 7 moves the transitions into 384 and 640 by 2 LSB, each on the side that the test names.
+    full_scale = 0.6 * (sum(caps_p.values()) / top_p + sum(caps_n.values()) / top_n)
+    step = {"p": 2 * full_scale / 511 * top_p / 0.6, "n": 2 * full_scale / 511 * top_n / 0.6}
+    noise = [("ktc_noise_v", 0.0), ("comparator_offset_v", 2e-3), ("comparator_noise_v", 0.0)]
+    array = "Unit mismatch (seed 1), bridge parasitic of 0.2 Cu, no sampler error, 2 mV comparator offset"
+    write(CASES / "model_weight_base.params", array, 27, caps_p, top_p, caps_n, top_n, zero_sampler, noise)
+    write(CASES / "model_weight_p.params", f"{array}, cap_p_7 raised by 2 LSB of input",
+          27, {**caps_p, 7: caps_p[7] + step["p"]}, top_p, caps_n, top_n, zero_sampler, noise)
+    write(CASES / "model_weight_n.params", f"{array}, cap_n_7 raised by 2 LSB of input",
+          27, caps_p, top_p, {**caps_n, 7: caps_n[7] + step["n"]}, top_n, zero_sampler, noise)
     return 0
 
 

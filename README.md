@@ -2,7 +2,7 @@
 
 ILOBURSTSAR is a 10-bit, 1 MS/s differential SAR ADC hard IP for SKY130. It is made for a sensor readout chip that wakes on a timer, converts a short burst and goes back to sleep, so it must reach full accuracy within 2 us of leaving power-down. The input is sampled on the top plates of a split capacitive DAC, and the bottom plates use Vcm-based switching: every plate rests at Vcm, and each bit cycle moves one capacitor per side, one to VREFP and its twin to VREFN. The analog blocks are hand-written SPICE on the kit's 1.8 V devices, and the SAR control is synthesisable SystemVerilog on sky130_fd_sc_hd.
 
-Every analog block is transistors, and the whole converter converts at every corner and over mismatch. The DAC core is drawn in Magic and extracted, and every bench that holds it simulates the extraction. SNDR, DNL and INL, whose records are too long for transistor runs, are judged on a real-number SystemVerilog model whose parameters come from block simulations at the same corner. Over the mismatch set each block simulation draws its own mismatch, independent of the other blocks and of the converter's die, which is a valid sample for DNL, INL and SNDR. The model is held to the transistors on six DC conversions half an LSB either side of its own transitions, at every corner and on two of the converter's own dies, where every model parameter comes from that die. The SAR logic has a self-checking testbench around the model, a reset test in Icarus and a run of the stock OpenROAD flow. The user guide is `doc/datasheet.rst`. What is not met is listed in `signoff/pending`.
+Every analog block is transistors, and the whole converter converts at every corner and over mismatch. The DAC core is drawn in Magic and extracted, and every bench that holds it simulates the extraction. SNDR, DNL and INL, whose records are too long for transistor runs, are judged on a real-number SystemVerilog model whose parameters come from block simulations at the same corner. Over the mismatch set each block simulation draws its own mismatch, independent of the other blocks and of the converter's die, which is a valid sample for DNL, INL and SNDR. The model is held to the transistors on six DC conversions half an LSB either side of its own transitions, at every corner and on two of the converter's own dies, where every model parameter comes from that die except vrefp, vrefn and vcm, which stay at the corner's nominal values. The SAR logic has a self-checking testbench around the model, a reset test in Icarus and a run of the stock OpenROAD flow. The user guide is `doc/datasheet.rst`. What is not met is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -102,7 +102,7 @@ Every figure below comes from the `signoff run` of `make test` in one `.ci/run` 
 
 Rows of the sampler, of the Vcm buffer's first hold, offset and start-up, of the exact agreement and of the reset test's values are the project's own. The two marked open are listed in `signoff/pending` with the attempts made. Comparator noise is a .noise estimate of the comparator's integration phase, because ngspice has no periodic noise analysis. It is integrated from 244 Hz, one over a record of 4096 conversions, to one over twice the integration time. The model takes the figure whose integration ends when the latch's pfets turn on, and the figure that ends when its nfets turn on is printed beside it.
 
-The agreement places its six inputs half an LSB, on the model's own LSB, either side of the model's transitions into codes 512, 544 and 800, found by bisecting the model with noise off, and prints each input's distance from its transition beside both codes. At its two dies (mismatch seeds 6 and 7 at tt, fixed in `signoff/iloburstsar.toml` because signoff runs at least two samples) every model parameter comes from block simulations that expand the whole converter first, in the order of the converter benches, and measure the blocks inside it. Their comparator offsets, +8.74 and -4.78 mV, are among the largest of seeds 1 to 10. They move the model's transitions by -3.8 and +2.1 LSB, and the transistors give the model's codes at half an LSB. The six planted faults (a swapped driver pair, a dead Vcm buffer, a missing MSB-array unit, and three in the logic: a slip in the SAR register's bit order, a counter that wraps to cycle 1 and a valid one cycle late) each fail their row in the same run. The model's SNDR and INL sawtooth with the bridge parasitic at zero, at its extracted value and at twice it are in `doc/bridge_sweep.rst`.
+The agreement places its six inputs half an LSB, on the model's own LSB, either side of the model's transitions into codes 512, 544 and 800, found by bisecting the model with noise off, and prints each input's distance from its transition beside both codes. At its two dies (mismatch seeds 6 and 7 at tt, fixed in `signoff/iloburstsar.toml` because signoff runs at least two samples) every model parameter except vrefp, vrefn and vcm comes from block simulations that expand the whole converter first, in the order of the converter benches, and measure the blocks inside it. Those three stay at the corner's nominal 1.5, 0.3 and 0.9 V, so a die's Vcm buffer offset does not reach the model. Their comparator offsets, +8.74 and -4.78 mV, are among the largest of seeds 1 to 10. They move the model's transitions by -3.8 and +2.1 LSB, and the transistors give the model's codes at half an LSB. The six planted faults (a swapped driver pair, a dead Vcm buffer, a missing MSB-array unit, and three in the logic: a slip in the SAR register's bit order, a counter that wraps to cycle 1 and a valid one cycle late) each fail their row in the same run. The model's SNDR and INL sawtooth with the bridge parasitic at zero, at its extracted value and at twice it are in `doc/bridge_sweep.rst`.
 
 The DAC core is judged on its own by `signoff run signoff/cdac.toml` in the same run: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match of 144 devices and 23 ports, 123.6 x 81.8 um, and the extracted array's binary weights through the converter's own plate drivers.
 
@@ -152,6 +152,10 @@ Run each block's shortest bench at the four crossings of the specification's ran
 
     make crossings
 
+Run the comparator alone over 40 mismatch seeds at each corner, outside the tests (about 9 CPU-minutes), and print its offset sigma with a 95% interval and each matched pair's part in it (held to cores 0 and 1, or `MISMATCH_CORES=2,3`). The recorded run is in `doc/comparator_mismatch.rst`:
+
+    make comparator-mismatch
+
 ## Tools
 
 | Tool | Use |
@@ -181,8 +185,8 @@ Run each block's shortest bench at the four crossings of the specification's ran
 | flow/ | The synthesis script of the logic, the converter of its netlist into SPICE, and the OpenROAD flow's configuration, constraints and scripts |
 | signoff/ | The configurations (iloburstsar.toml of kind models, cdac.toml of kind analog), the locked limits copies and the list of open items |
 | tests/ | Known-answer tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| analysis/ | The measurement scripts with known-answer tests: the line fit, the spectrum, code density and the operating-point log check |
-| doc/ | The datasheet with the generators of its table and plots, the design review table, the design failure notes, the crossings and the bridge sweep |
+| analysis/ | The measurement scripts with known-answer tests: the line fit, the spectrum, code density, the operating-point log check and the comparator's offset statistics |
+| doc/ | The datasheet with the generators of its table and plots, the design review table, the design failure notes, the crossings, the bridge sweep and the comparator's mismatch run |
 
 ## Testbench CPU time
 
