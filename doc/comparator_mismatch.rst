@@ -9,7 +9,7 @@ Run it with::
 
     make comparator-mismatch
 
-It runs ``signoff sim signoff/iloburstsar.toml comparator_mismatch --corner C --samples 40`` at tt, ss_cold and ff_hot, held by taskset to two cores with one ngspice thread each, and then ``analysis/offset_stats.py``. The 95% interval of sigma is the chi-square interval on 39 degrees of freedom. The run below took 9.3 CPU-minutes (551 s user and 10 s system), 4.9 minutes on two cores.
+It runs ``signoff sim signoff/iloburstsar.toml comparator_mismatch --corner C --samples 40`` at tt, ss_cold and ff_hot, held by taskset to two cores with one ngspice thread each, and then ``analysis/offset_stats.py``. The 95% interval of sigma is the chi-square interval on 39 degrees of freedom. The run below took 9.3 CPU-minutes (551 s user and 10 s system), 4.9 minutes on two cores, and a rerun at commit 86950d2 gave the same figures in 10.7 CPU-minutes on a busier machine.
 
 Offset
 ------

@@ -152,7 +152,7 @@ Run each block's shortest bench at the four crossings of the specification's ran
 
     make crossings
 
-Run the comparator alone over 40 mismatch seeds at each corner, outside the tests (about 9 CPU-minutes), and print its offset sigma with a 95% interval and each matched pair's part in it (held to cores 0 and 1, or `MISMATCH_CORES=2,3`). The recorded run is in `doc/comparator_mismatch.rst`:
+Run the comparator alone over 40 mismatch seeds at each corner, outside the tests (about 10 CPU-minutes), and print its offset sigma with a 95% interval and each matched pair's part in it (held to cores 0 and 1, or `MISMATCH_CORES=2,3`). The recorded run is in `doc/comparator_mismatch.rst`:
 
     make comparator-mismatch
 
