@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R8 came from working concrete failing cases through the architecture, against the requirements alone, before design work began. R9 to R14 came from the first working cut, read with short runs on a copy, R15 to R19 from the change that answered them, R20 to R30 from the converter as built, with every row of the specification met, R31 to R35 from the plan past the specification, and R37 and R38 from a review of the checks that can fail. Items marked planned belong to later work and have no test yet. The table keeps each finding with the fix that the design now carries and the test or run that covers it. Where a covering run misses its aim, it says so, and the item stands in signoff/pending.
+The findings R1 to R8 came from working concrete failing cases through the architecture, against the requirements alone, before design work began. R9 to R14 came from the first working cut, read with short runs on a copy, R15 to R19 from the change that answered them, R20 to R30 from the converter as built, with every row of the specification met, R31 to R35 from the plan past the specification, and R36 to R39 from a review of the checks that can fail. Items marked planned belong to later work and have no test yet. The table keeps each finding with the fix that the design now carries and the test or run that covers it. Where a covering run misses its aim, it says so, and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -187,6 +187,11 @@ The findings R1 to R8 came from working concrete failing cases through the archi
      - Misses the CI time aim
      - One die only for the agreement's mismatch samples, and the model keeps its independent draws.
      - The CPU time of each bench in the README, and the wall time that .ci/run prints.
+   * - R36
+     - Every deck ran with bypass on. The whole converter then left charge errors on vcm, a 0.7 mV step within 15 ps as the SR latch switched, and the droop figure moved from 0.84 to 1.43 mV at tt as the step limit went from 2 to 0.125 ns, over the 1.2 mV row at the finer steps.
+     - The droop row judged on a solver error
+     - bypass=0 in the spice options of every configuration, every row rerun on that setting and the records drawn from that run. The droop deck's step limit is a parameter, step_limit, so the figure can be read at half the step.
+     - ``signoff sim signoff/iloburstsar.toml droop --corner tt`` and ``--corner ss_cold``, each also with ``--at step_limit=1n``, at commit 6b6c5dd (schematic blocks, extracted DAC core): 0.3476 and 0.3477 mV at tt, and 0.3212 and 0.3213 mV at ss_cold sample 1, so halving the step moves the figure by 0.0001 mV.
    * - R37
      - The comparator's offset sigma rested on ten seeds, one sample of ten dies read at three corners (7.3 to 7.7 mV), whose 95% interval is about 5.2 to 13.7 mV. A sigma of 4.02 mV at the same seeds inside the converter was taken as a gap that ten samples do not explain, though they do.
      - The trim range and the comparator's budgets sized on a sigma known to about 40%
@@ -197,3 +202,8 @@ The findings R1 to R8 came from working concrete failing cases through the archi
      - A fault of the model's weights passes every row
      - A known-answer test of the model's weights, and the README and the datasheet name vrefp, vrefn and vcm as nominal on a die.
      - tests/test_model_weights.py (``make unit-tests``) raises cap_n_7, and in a second file cap_p_7, by 2 LSB of input and holds the shifts of the transitions into 384, 640 and 768 to the charge equation within 0.02 LSB (+2, -2 and 0 LSB). It applies tests/faults/model_p_weights_both_sides.patch to a copy of the model, builds it in about 11 s, and requires the check to fail there, where the shifts are 0 and 4 LSB.
+   * - R39
+     - Held to two cores, a clean-clone CI took 67.6 minutes and 131 CPU-minutes before the sampling switch's extraction, and CI has 120 minutes on a machine that may have two cores.
+     - CI past its limit, and nothing lands
+     - .ci/run prints its own CPU time, children included, and the whole run stays within 150 CPU-minutes. convert, over its 180 s budget with eight conversions, keeps the four that its line fit needs (both ends of the range and either side of mid-scale), since the agreement holds an LSB-array carry on transistors at every corner.
+     - The CPU time that .ci/run prints, and each bench's CPU time in the README.

@@ -96,6 +96,9 @@ Vcm droop from the Vcm gate's channel charge
 Droop reference taken on the sample edge
    Bench droop first took the settled value of vcm at the falling edge of sample, which is itself a 0.7 mV spike from the sampling switches turning off. Every window was then judged against a low point, and ff_hot read 1.48 mV where the windows lie within 0.6 mV of the quiet level. The settled value is now the average over the 20 ns that end 5 ns before the hold.
 
+Droop figure moving with the time step
+   The droop figure at tt moved from 0.62 to 1.00 and then 0.84 mV with changes that did not touch vcm, and from 0.84 to 1.43 mV as the step limit went from 2 to 0.125 ns. A waveform at 0.25 ns showed vcm stepping 0.7 mV within 15 ps as the SR latch's output fell, a charge error of device bypass, which the configurations had on. With bypass off the figure is 0.3476 mV at tt and 0.3477 mV at half the step limit, and 0.3212 and 0.3213 mV at ss_cold sample 1 (bench droop, commit 6b6c5dd, schematic blocks with the extracted DAC core).
+
 Second operating point of the Vcm buffer under the converter's load
    With the whole converter held in its track state as load, the DC operating point of bench vcm_loop at ss_cold needed gmin stepping after dynamic gmin stepping failed, and it settled with vcm at 0.78 V, so the bench stopped with no figure. The deck now sets nodesets on vcm, the replica node and the tied logic levels. Bench vcm_startup releases the buffer from vcm at 0, 0.6, 1.2 and 1.62 V, and vcm settles within 5 mV of vcm_ref in at most 0.36 us at every corner, so 0.78 V is not a second equilibrium of the buffer.
 
