@@ -8,8 +8,9 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-# Layers shown, with fill colours: metal2 to metal5, capm and the vias
+# Layers shown, with fill colours: metal1 (the tap ring), metal2 to metal5, capm and the vias
 LAYERS = [
+    ((68, 20), 0x8c8c8c, "metal1"),
     ((69, 20), 0x4d7fd6, "metal2"),
     ((70, 20), 0x2fa84f, "metal3"),
     ((89, 44), 0xd9a521, "capm"),

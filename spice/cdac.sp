@@ -109,7 +109,7 @@ XCN0_1 bridge_n bn0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCNB bridge_n top_n sky130_fd_pr__cap_mim_m3_1 W=4 L=4 $ one unit against 15 on the bridge node weighs each LSB-array unit 1/16
 
 * Dummies
-* A 10 x 10 core holds the 94 live units and 6 dummies, and a ring of 44 dummies surrounds it, so 50 in all.
+* A 12 x 9 core holds the 94 live units and 14 dummies, and a ring of 46 dummies surrounds it, so 60 in all.
 XCD1 vss vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCD2 vss vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCD3 vss vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
@@ -160,5 +160,15 @@ XCD47 vss vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCD48 vss vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCD49 vss vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCD50 vss vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCD51 vss vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCD52 vss vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCD53 vss vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCD54 vss vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCD55 vss vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCD56 vss vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCD57 vss vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCD58 vss vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCD59 vss vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCD60 vss vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 
 .ends cdac
