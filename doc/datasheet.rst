@@ -305,9 +305,9 @@ At 1 MS/s and tt the converter draws 49.7 uA from vdd (90 uW at 1.8 V), of which
    * - Part
      - Area (um2)
      - Source
-   * - DAC core, both sides, 94 units and 50 dummies
-     - 10,110
-     - drawn, 123.6 x 81.8 um
+   * - DAC core, both sides, 94 units and 60 dummies, with its tap ring
+     - 11,680
+     - drawn, 145.8 x 80.1 um
    * - SAR logic, placed and routed
      - 4,442
      - stock flow on sky130hd
@@ -321,7 +321,7 @@ At 1 MS/s and tt the converter draws 49.7 uA from vdd (90 uW at 1.8 V), of which
      - about 2,000
      - estimate from the schematic's devices
 
-The whole converter comes to about 33,000 um2 (0.033 mm2). The DAC core is the only drawn analog block, and the logic's area is the die of the stock flow.
+The whole converter comes to about 34,700 um2 (0.035 mm2). The DAC core is the only drawn analog block, and the logic's area is the die of the stock flow.
 
 .. figure:: cdac_layout.png
 

@@ -110,23 +110,23 @@ The findings R1 to R8 came from working concrete failing cases through the archi
    * - R20
      - The bridge-node pins sit inside the array, so the strap from the bridge node to its reset switch is in no extraction.
      - Hides part of the bridge parasitic from every bench
-     - Planned for later work: the bridge nodes leave the DAC core at its edge through a metal4 exit drawn in layout/cdac.tcl.
-     - Planned: bench dac_weights and the row dac_carry_dnl on the extraction at every corner.
+     - Each bridge node leaves the DAC core at its top edge through a 16.9 um metal4 exit drawn in layout/cdac.tcl. The exit runs up the gap between the LSB block's two pad columns, about 2.5 um from the dummy and ring pads beside it and 6 um from the nearest top-plate metal.
+     - Bench dac_weights and the row dac_carry_dnl on the extraction at every corner, in ``signoff run signoff/cdac.toml`` at commit 0e51e6b. Each bridge node has 6.0 fF to vss, and the carry error is 0.175 LSB at tt, 0.151 at ss_cold and 0.203 at ff_hot.
    * - R21
      - bp8 and bp4 are not common-centroid, which costs +0.06 and -0.05 LSB at their carries under a gradient of 1% per 100 um.
      - Erodes the DNL margin at two carries
-     - Planned for later work: an even MSB floor plan with bp4 at its centre and a dummy at its mirror.
-     - Planned: a centroid printout of every capacitor, p and n, from the layout script.
+     - The MSB array fills an even block of 4 x 8 slots. Each unit of bp8 to bp5 has a partner at its point mirror about the block's centre, bp4 takes a slot beside the centre and a dummy takes its mirror. Columns 0, 2 and 4 are flipped, so no bottom plate faces another column's top-plate pad.
+     - ``make layout`` prints every capacitor's centroid, p and n. bp8 to bp5 and bn8 to bn5 sit on their block's centre to 0.01 um, and bp4 and bn4 sit 3.00 um off in y and 5.98 um off in x, which the mirrored halves cancel.
    * - R22
      - Every top-plate riser and every bottom-plate stub and bar junction has a single via cut, so one open cut floats a column of up to 160 LSB.
      - Yield, seen by no check
-     - Planned for later work: two cuts on each of those connections.
-     - Planned: the layout script's via counts, with DRC and LVS.
+     - Two cuts on every via4 of the top-plate risers, of the metal5 hop over the MSB block's dummy and of the bridge units' connections, and on every via2 of the bottom-plate stubs, the bar junctions and the dummy ties.
+     - ``make layout`` prints the via counts (14 via4 and 144 via2 on those connections, each of two cuts). DRC and LVS in the same run as R20.
    * - R23
      - One substrate tap at one corner serves the whole array.
      - Asymmetric substrate coupling, which the extraction does not see
-     - Planned for later work: a tap ring tied to the dummy ring, symmetric about the centre line.
-     - Planned: DRC, LVS and the layout picture.
+     - A ring of substrate tap with its metal1 runs around the dummy ring and is tied to the ring's metal3 by two-cut via1 and via2 at every ring unit of the sides and of the top and bottom rows, 23 ties on each side of the centre line.
+     - DRC and LVS in the same run as R20, and doc/cdac_layout.png, which shows the ring in metal1.
    * - R24
      - The agreement's inputs sat at ideal code centres on the model's LSB, so a model with a 3% heavy LSB array or an offset of 1.4 LSB that the transistors lack still passed the 1 LSB row.
      - The model's rows were not tied to the transistors

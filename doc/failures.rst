@@ -103,16 +103,28 @@ DAC core layout
 ---------------
 
 Metal3 bars too close to the dummy ring
-   The first DRC run of the drawn core failed in both the kit's KLayout deck and Magic, because the metal3 bars that collect the bottom-plate lines sat 0.45 um from the ring's MIM plates. KLayout wants 1.2 um from a MIM's metal3 plate and Magic 1.34 um from capm. The bars now sit 1.25 um below the plates.
+   The first DRC run of the drawn core failed in both the kit's KLayout deck and Magic, because the metal3 bars that collect the bottom-plate lines sat 0.45 um from the ring's MIM plates. KLayout wants 1.2 um from a MIM's metal3 plate and Magic 1.34 um from capm. The bars now sit below the tap ring, 2.9 um from the plates.
 
 p and n bars at the centre line
    The same run found the p-side and n-side bars 0.28 um apart where they met at the centre. Each bar now ends at its last track.
 
 Floating substrate node
-   The first extraction put every capacitance to substrate on a floating node inside the subcircuit, because nothing tied the substrate. A substrate tap on vss now carries it.
+   The first extraction put every capacitance to substrate on a floating node inside the subcircuit, because nothing tied the substrate. A substrate tap on vss, now a ring around the dummy ring, carries it.
 
 Odd unit beside the array edge
-   With the single bp4 unit at the top of column 4, that unit had about 0.1 fF less plate fringe than the other MSB-array units, and bench dac_weights on the extraction gave a carry error of 0.194 LSB at ff_hot (0.166 at tt, 0.144 at ss_cold). The bp4 unit now sits mid-column and a bp8 unit takes the top, which gives 0.127 LSB at ff_hot.
+   With the single bp4 unit at the top of column 4, that unit had about 0.1 fF less plate fringe than the other MSB-array units, and bench dac_weights on the extraction gave a carry error of 0.194 LSB at ff_hot (0.166 at tt, 0.144 at ss_cold). Moving the bp4 unit mid-column, with a bp8 unit at the top, gave 0.127 LSB at ff_hot. The even floor plan in the notes below has since replaced that plan.
+
+Column beside the LSB block
+   In the first cut of the even MSB block (R21) only the LSB block's inner column was flipped. Every MSB unit's strip then faced the next column's top-plate pad except in column 3, whose strip faced the LSB block's strips, and column 3's units came out about 0.3% light (about 0.1 fF of fringe). bp5 has one of its two units there, so bench dac_weights on the extraction gave 0.254 LSB at ff_hot (0.218 at tt, 0.189 at ss_cold). Columns 0, 2 and 4 are now flipped, so strips face strips and pads face pads, which gave 0.233 LSB at ff_hot.
+
+Via4 in a row gap
+   The risers' via4s sat in the gap above row 8 and the hop's via4s in the gaps beside the MSB block's dummy, about 0.2 um from a neighbouring unit's metal3 plate. Each added about 0.08 fF from that plate to the top plate (0.32 fF more on bp8 from its four row-8 units, and 0.075 fF more on bp6, in an extraction of a flattened copy). The via4s now sit on the units' own pads.
+
+Bridge unit across the gap from an MSB unit
+   The bridge unit's metal3 plate and its via4 beside the strip faced the MSB unit at column 3, row 7, across the gap, and put about 0.2 fF from the top plate onto it. With a bp7 unit there the bp7 carry reached 0.254 LSB at ff_hot, and with a bp8 unit there the bp8 carry reached 0.282 LSB (bench dac_weights, extracted). The via4 now sits in the row gap above the bridge unit's strip, and a vss metal3 shield on the dummies' track stands 1.2 um from the bridge unit's plate. About 0.08 fF remains, and the carry error is 0.203 LSB at ff_hot (0.175 at tt, 0.151 at ss_cold).
+
+Bridge via4 beside a dummy strip
+   In its first place in the row gap, that via4's metal4 came 0.27 um from the strip of the dummy above, which failed met4.2 in Magic and m4.2 in the kit's KLayout deck. The via4 now sits 0.15 um lower.
 
 Weights through the Vcm gates at ss_cold
    With the plates driven through the converter's own plate drivers, the phase check of bench dac_weights failed at ss_cold at 100 kHz (6.7e-3 rad against 1e-4), and the weights were withheld. At 0.9 V the Vcm gates of the held plates are in weak inversion at ss_cold because of body effect (about 11 ns with their plates), so the held bottom plates follow the top plate slightly. The magnitude error is only second order, but the check would also hide a loaded step, so the bench now runs at 1 kHz with 100 Tohm bias resistors, where the phase is 7e-5 rad at ss_cold.

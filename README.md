@@ -104,15 +104,15 @@ Rows of the sampler, of the Vcm buffer's first hold, offset and start-up, of the
 
 The agreement places its six inputs half an LSB, on the model's own LSB, either side of the model's transitions into codes 512, 544 and 800, found by bisecting the model with noise off, and prints each input's distance from its transition beside both codes. At its two dies (mismatch seeds 6 and 7 at tt, fixed in `signoff/iloburstsar.toml` because signoff runs at least two samples) every model parameter comes from block simulations that expand the whole converter first, in the order of the converter benches, and measure the blocks inside it. Their comparator offsets, +8.74 and -4.78 mV, are among the largest of seeds 1 to 10. They move the model's transitions by -3.8 and +2.1 LSB, and the transistors give the model's codes at half an LSB. The six planted faults (a swapped driver pair, a dead Vcm buffer, a missing MSB-array unit, and three in the logic: a slip in the SAR register's bit order, a counter that wraps to cycle 1 and a valid one cycle late) each fail their row in the same run. The model's SNDR and INL sawtooth with the bridge parasitic at zero, at its extracted value and at twice it are in `doc/bridge_sweep.rst`.
 
-The DAC core is judged on its own by `signoff run signoff/cdac.toml` in the same run: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match of 144 devices and 23 ports, 123.6 x 81.8 um, and the extracted array's binary weights through the converter's own plate drivers.
+The DAC core is judged on its own by `signoff run signoff/cdac.toml`. The figures of the DAC core below come from that run at commit 0e51e6b rather than from the clean-clone run: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match of 154 devices (94 live units and 60 dummies) and 23 ports, 145.8 x 80.1 um, and the extracted array's binary weights through the converter's own plate drivers.
 
 | Figure of the extracted DAC core | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Carry error of the binary weights (LSB) | at most 0.4 | 0.109 | 0.095 | 0.127 |
-| Top plate to bridge node coupling (fF) | aim 0.5 | 0.048 | 0.048 | 0.048 |
-| LSB-array bottom-plate line to top plate coupling (fF) | aim 0.5 | 0.076 | 0.076 | 0.076 |
+| Carry error of the binary weights (LSB) | at most 0.4 | 0.175 | 0.151 | 0.203 |
+| Top plate to bridge node coupling (fF) | aim 0.5 | -0.060 | -0.060 | -0.060 |
+| LSB-array bottom-plate line to top plate coupling (fF) | aim 0.5 | 0.067 | 0.067 | 0.067 |
 
-The extraction gives 22.5 fF from each top plate and 4.8 fF from each bridge node to vss. The layout is pictured in `doc/cdac_layout.png`, drawn by `doc/layout_png.py` from the GDS that `make layout` writes. Each block's shortest bench was also run at the four crossings of the specification's ranges, and the results are in `doc/crossings.rst`.
+The extraction gives 25.1 fF from each top plate and 6.0 fF from each bridge node to vss. The bridge node's parasitic, which now includes its 16.9 um metal4 exit to the block's top edge, accounts for about 0.17 LSB of the carry error at ff_hot, and the residual spread of the MSB-array units for the rest. The layout is pictured in `doc/cdac_layout.png`, drawn by `doc/layout_png.py` from the GDS that `make layout` writes. Each block's shortest bench was also run at the four crossings of the specification's ranges, and the results are in `doc/crossings.rst`.
 
 ## Commands
 
