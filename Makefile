@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sar_control.sv
 COSIM := build/cosim/sar_control_cosim.so
 GATES := build/logic/sar_control.sp
-LAYOUT := build/layout/cdac.gds
+LAYOUT := build/layout/cdac.gds build/layout/sample_switch.gds
 MODEL := build/model/model_bench
 MODEL_SOURCES := $(RTL) model/sar_analog_model.sv model/sar_adc_model.sv model/model_bench.sv
 
@@ -38,11 +38,18 @@ layout: $(LAYOUT)
 model: $(MODEL)
 
 # Draw the DAC core in Magic
-$(LAYOUT): layout/cdac.tcl
+build/layout/cdac.gds: layout/cdac.tcl
 	rm -f $@ && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cdac.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	test -s $@ || { tail -20 build/layout/magic.log; echo "Magic wrote no $@"; exit 1; }
 	grep '^cdac:' build/layout/magic.log
+
+# Draw the sampling switch in Magic
+build/layout/sample_switch.gds: layout/sample_switch.tcl
+	rm -rf $@ build/layout/sample_switch_cells && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sample_switch.tcl < /dev/null > build/layout/sample_switch.log 2>&1 || { tail -20 build/layout/sample_switch.log; exit 1; }
+	test -s $@ || { tail -20 build/layout/sample_switch.log; echo "Magic wrote no $@"; exit 1; }
+	grep '^sample_switch:' build/layout/sample_switch.log
 
 # Build the real-number model and its testbench
 # sar_control.sv carries no timescale, so Verilator is given the model's own.
@@ -88,6 +95,7 @@ bridge-sweep: all
 datasheet-plots:
 	python3 doc/datasheet_plots.py
 	$(PYTHON_EXE) doc/layout_png.py
+	$(PYTHON_EXE) doc/layout_png.py build/layout/sample_switch.gds doc/sample_switch_layout.png
 
 clean:
 	rm -rf build

@@ -308,6 +308,9 @@ At 1 MS/s and tt the converter draws 49.7 uA from vdd (90 uW at 1.8 V), of which
    * - DAC core, both sides, 94 units and 50 dummies
      - 10,110
      - drawn, 123.6 x 81.8 um
+   * - Sampling switches, 2 x one drawn cell
+     - 8,066
+     - drawn, 108.7 x 37.2 um each
    * - SAR logic, placed and routed
      - 4,442
      - stock flow on sky130hd
@@ -317,15 +320,19 @@ At 1 MS/s and tt the converter draws 49.7 uA from vdd (90 uW at 1.8 V), of which
    * - Vcm decoupling, 30 pF MOS
      - 4,000
      - estimate from the schematic's devices
-   * - Switches, drivers, comparator and Vcm buffer
+   * - Drivers, comparator and Vcm buffer
      - about 2,000
      - estimate from the schematic's devices
 
-The whole converter comes to about 33,000 um2 (0.033 mm2). The DAC core is the only drawn analog block, and the logic's area is the die of the stock flow.
+The whole converter comes to about 41,000 um2 (0.041 mm2). The DAC core and the sampling switch are the drawn analog blocks, and the logic's area is the die of the stock flow.
 
 .. figure:: cdac_layout.png
 
    The DAC core: p side left, n side right, with the LSB arrays and bridge units at the centre.
+
+.. figure:: sample_switch_layout.png
+
+   The sampling switch: logic nfets, logic pfets, boost pfets and switch nfets from left to right, the metal3 lanes above them and the bootstrap capacitor over the boost pfets.
 
 Known limitations
 -----------------
@@ -333,6 +340,6 @@ Known limitations
 The items below are measured and open. Each is listed in ``signoff/pending`` with its figures.
 
 * vcm sits up to 8.8 mV from vcm_ref over ten mismatch seeds (bench vcm_op), against a design target of 5 mV. The droop rows still hold with this offset, at 1.05 mV or less against 1.2 mV.
-* The bootstrap's charge and pass devices see 1.986 V across their oxide at ff_hot for tens of picoseconds at each track start (bench sampler_sine), 6 mV above the highest supply.
+* The bootstrap's charge and pass devices see 1.986 V across their oxide at ff_hot for tens of picoseconds at each track start (bench sampler_sine), 6 mV above the highest supply, and 1.986 V on the extracted switch alone (bench switch_oxide).
 * The comparator's offset is 7.3 to 7.7 mV sigma over ten seeds at each corner (bench model), and its .noise estimate reaches 423 uV rms at ff_hot (503 uV with the window ended at the latch nfets' onset), against design targets of 5 mV and 300 uV. SNDR, DNL and INL hold their rows with both. The offset row is taken without mismatch. Over the mismatch set the converter's offset spans -5.8 to +5.1 LSB (bench model), nearly all of it the comparator's, so trim it in the system if you need a smaller one.
 * The Vcm buffer's wake source peaks at 286 to 467 uA over ten seeds, against a design target of 150 uA. Allow for it in the supply's decoupling.

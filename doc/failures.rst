@@ -67,7 +67,7 @@ Hold injection of the bootstrapped switch into vcm
    With a 6 um bootstrapped switch, bench droop missed its row at tt with 1.59 mV in the first window of a conversion. At the hold each switch dumped about 12 fC of channel charge onto its top plate, the array passed it to the bottom plates, which the Vcm gates hold, so vcm fell by 0.7 mV and was still 0.35 mV low at the first strobe, where the comparator's kickback adds its own dip. The transmission gate of the first cut had cancelled much of this between its two halves. A 3 um switch (270 to 380 ohm, 2.5 fF on the top plate) halves the charge, and droop gives 0.62 mV at tt, 0.69 mV at ss_cold and 0.71 mV at ff_hot, with sampler_sine still at 91 to 95 dB. A 2 um switch gave 1.02 mV at tt, in the first window of the low-input conversion, and was not kept.
 
 Oxide peaks at the fast corner
-   At every track start the pass gate's edge dips the discharged gate by a few millivolts through the discharge cascode, and the boosted node sits at vdd meanwhile, so the charge and pass devices see slightly more than vdd for tens of picoseconds: 1.988 V at ff_hot and 1.9955 V at ff, -40 C (bench sampler_sine). A slower discharge release (L of 0.5 and then 1 um) cut the dip from 16 to 14 mV, minimum pass-gate drivers changed nothing, a long pass-gate pull-down raised the pass gate to 1.821 V at tt, and a 2 um pass device brought the gate-to-bottom-plate stress back. Discharge devices of 8 um in place of 3 um give 1.986 V at ff_hot, and with the 3 um switch 1.986 V at ff_hot and 1.989 V at ff, 1.98 V, -40 C with high passives (Crossings), still above the 1.98 V of the row sampler_oxide, which stays open. A waveform of that run shows the pass gate kicked 7 mV above vdd by the pulse edge just before it falls, and the held gate 5 mV below vss as it falls. A kit capacitor of about 12 or 25 fF on the pass gate cut the pass device's peak to 1.982 V at ff_hot, but the slower edge raised the charge device's to 2.00 and 2.01 V, so it was not kept.
+   At every track start the pass gate's edge dips the discharged gate by a few millivolts through the discharge cascode, and the boosted node sits at vdd meanwhile, so the charge and pass devices see slightly more than vdd for tens of picoseconds: 1.988 V at ff_hot and 1.9955 V at ff, -40 C (bench sampler_sine). A slower discharge release (L of 0.5 and then 1 um) cut the dip from 16 to 14 mV, minimum pass-gate drivers changed nothing, a long pass-gate pull-down raised the pass gate to 1.821 V at tt, and a 2 um pass device brought the gate-to-bottom-plate stress back. Discharge devices of 8 um in place of 3 um give 1.986 V at ff_hot, and with the 3 um switch 1.986 V at ff_hot and 1.989 V at ff, 1.98 V, -40 C with high passives (Crossings), still above the 1.98 V of the row sampler_oxide, which stays open. A waveform of that run shows the pass gate kicked 7 mV above vdd by the pulse edge just before it falls, and the held gate 5 mV below vss as it falls. A kit capacitor of about 12 or 25 fF on the pass gate cut the pass device's peak to 1.982 V at ff_hot, but the slower edge raised the charge device's to 2.00 and 2.01 V, so it was not kept. On the extracted switch the peak is 1.9857 V at ff_hot, on the pass device, both in bench switch_oxide (`signoff sim signoff/sample_switch.toml switch_oxide --corner ff_hot`) and with both switches in bench sampler_sine (1.9856 V), so the row switch_oxide stays open with sampler_oxide.
 
 Slow bridge reset
    A minimum nfet_01v8_lvt as bridge reset is about 1.3 Mohm at 0.9 V at ss_cold, so its time constant with the bridge node exceeded the track phase. The reset switch is a pfet_01v8_lvt of 0.42/0.35 um gated by the inverted sample, at 69 kohm.
@@ -116,6 +116,18 @@ Odd unit beside the array edge
 
 Weights through the Vcm gates at ss_cold
    With the plates driven through the converter's own plate drivers, the phase check of bench dac_weights failed at ss_cold at 100 kHz (6.7e-3 rad against 1e-4), and the weights were withheld. At 0.9 V the Vcm gates of the held plates are in weak inversion at ss_cold because of body effect (about 11 ns with their plates), so the held bottom plates follow the top plate slightly. The magnitude error is only second order, but the check would also hide a loaded step, so the bench now runs at 1 kHz with 100 Tohm bias resistors, where the phase is 7e-5 rad at ss_cold.
+
+Sampling switch layout
+----------------------
+
+Device cells read back from the working folder
+   In the first run of the layout script, Magic's getcell looked for each saved device cell in the folder it was started from, found none and placed empty cells, so the extraction (signoff extract) held no transistors. The folder that the device cells are saved to is now on Magic's search path.
+
+Vias painted at their cut size
+   The next extraction held every device but 160 nets against the schematic's 30, because via1, via2 and via3 were painted at their cut sizes (0.15 and 0.2 um). Magic's contact layers stand for the cut with its enclosure, and a box smaller than that writes no cut. They are now painted at 0.26, 0.28 and 0.32 um, and the layout matches with zero DRC errors.
+
+Pass gate wired across the row
+   In the first placement the pass gate's pull-down XPGD0 sat at the end of the logic nfets, so the pass_gate lane ran across all the logic pfets to the switch group, and the extraction gave 24.1 fF on pass_gate. A kit capacitor of 12 to 25 fF there had already raised the charge device's oxide peak to 2.00 to 2.01 V (see Oxide peaks at the fast corner). XPGD0 now sits in the switch group and the pull-up XPGU at the end of the pfets beside the boost pfets, which gives 10.2 fF.
 
 Model and its block simulations
 -------------------------------

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-# Generates doc/cdac_layout.png from build/layout/cdac.gds (make layout first).
+# Generates doc/cdac_layout.png from build/layout/cdac.gds and
+# doc/sample_switch_layout.png from build/layout/sample_switch.gds (make layout first).
 # Run with $PYTHON_EXE, whose Python has the klayout module.
 
 import os
@@ -8,8 +9,9 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-# Layers shown, with fill colours: metal2 to metal5, capm and the vias
-LAYERS = [
+# Layers shown for each cell, with fill colours, lowest first
+# The DAC core shows its routing only, and the switch its devices too.
+ROUTING = [
     ((69, 20), 0x4d7fd6, "metal2"),
     ((70, 20), 0x2fa84f, "metal3"),
     ((89, 44), 0xd9a521, "capm"),
@@ -19,6 +21,20 @@ LAYERS = [
     ((70, 44), 0x202020, "via3"),
     ((71, 44), 0x202020, "via4"),
 ]
+DEVICES = [
+    ((64, 20), 0xe8e0a0, "nwell"),
+    ((65, 20), 0x5fbf5f, "diffusion"),
+    ((65, 44), 0x8fd18f, "tap"),
+    ((66, 20), 0xd64d4d, "poly"),
+    ((67, 20), 0x8c6bb1, "li"),
+    ((68, 20), 0x4dc3d6, "metal1"),
+    ((67, 44), 0x202020, "mcon"),
+    ((68, 44), 0x202020, "via1"),
+]
+LAYERS = {
+    "cdac": ROUTING,
+    "sample_switch": DEVICES + ROUTING[:4] + ROUTING[5:7],
+}
 
 
 def main(argv):
@@ -38,9 +54,10 @@ def main(argv):
     layout = view.cellview(index).layout()
     top = layout.top_cell()
 
-    # Show the routing layers only
+    # Show the cell's own layer set
+    cell = os.path.splitext(os.path.basename(gds))[0]
     view.clear_layers()
-    for (layer, datatype), colour, name in LAYERS:
+    for (layer, datatype), colour, name in LAYERS.get(cell, ROUTING):
         props = lay.LayerPropertiesNode()
         props.source = f"{layer}/{datatype}@1"
         props.fill_color = colour

@@ -86,9 +86,4 @@ XPD top pd vin vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.122 as=0.122 p
 * Reset the bridge node
 XRST bridge sample_b vcm vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum lvt pfet, 69 kohm at 0.9 V at ss_cold against about 1.3 Mohm for a minimum nfet_01v8_lvt
 XRSTN bridge pd vcm vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the bridge at vcm in power-down, where vcm sits at vss
-
-* Estimated wire and well loads
-Cwire_gate gate vss 3f
-Cwire_boost boost vss 6f $ includes the shared n-well of the two boosted pfets
-Cwire_bottom bottom vss 12f $ includes the capacitor's metal3 plate to substrate
 .ends sample_switch

@@ -114,6 +114,8 @@ The DAC core is judged on its own by `signoff run signoff/cdac.toml` in the same
 
 The extraction gives 22.5 fF from each top plate and 4.8 fF from each bridge node to vss. The layout is pictured in `doc/cdac_layout.png`, drawn by `doc/layout_png.py` from the GDS that `make layout` writes. Each block's shortest bench was also run at the four crossings of the specification's ranges, and the results are in `doc/crossings.rst`.
 
+The sampling switch is drawn as one cell that serves both sides, with its devices in one row under a channel of metal3 lanes and the bootstrap capacitor above the boost pfets, so that the gate and boost nets stay a few devices long. `signoff run signoff/sample_switch.toml` gives zero DRC errors, an LVS match of 50 devices and 8 ports and 4,033 um2 (108.7 x 37.2 um). Its row is the peak gate-to-terminal voltage of every device on the boosted node, from bench switch_oxide on the extraction, with one switch on a 1.1 pF kit capacitor and tracks that start 1.2 V from the held value. It gives 1.81 V at tt, 1.63 V at ss_cold and 1.986 V at ff_hot, which is open with sampler_oxide. Every converter bench simulates the extraction, and the layout is pictured in `doc/sample_switch_layout.png`.
+
 ## Commands
 
 You need the tools in the next section on your PATH and the sky130A kit under `PDK_ROOT` (default `/opt/pdk`).
@@ -122,7 +124,7 @@ Run one conversion set at typical on the eight default DC inputs, and print each
 
     make convert
 
-Draw the DAC core into `build/layout/cdac.gds`:
+Draw the DAC core and the sampling switch into `build/layout/cdac.gds` and `build/layout/sample_switch.gds`:
 
     make layout
 
