@@ -88,7 +88,7 @@ Whole converter
 ---------------
 
 CPU time of the converter transients
-   The first whole-converter run of bench convert took 13 minutes of CPU at tt, against a budget of 3 minutes. About 750 of the converter's 1,000 transistors sat in the decode of the 18 bottom-plate drivers (42 each), and the 0.5 ns maximum step set most time points between clock edges. The decks now allow a 2 ns maximum step, the simulator bypasses devices whose terminal voltages have not moved, and the driver decode was redesigned with 23 transistors in place of 42.
+   The first whole-converter run of bench convert took 13 minutes of CPU at tt, against a budget of 3 minutes. About 750 of the converter's 1,000 transistors sat in the decode of the 18 bottom-plate drivers (42 each), and the 0.5 ns maximum step set most time points between clock edges. The decks now allow a 2 ns maximum step, the simulator bypasses devices whose terminal voltages have not moved, and the driver decode was redesigned with 23 transistors in place of 42. Device bypass was turned off again in the converter's configuration, because it left charge errors on vcm, and convert then took 425 s at tt with the extracted switch (signoff sim, commit 5dd8e44).
 
 Vcm droop from the Vcm gate's channel charge
    Bench droop missed its row at every corner, with 1.26 to 1.55 mV. Ammeters on each driver's vcm pin in a scratch copy showed that the two MSB drivers took 33 fC each from vcm as their Vcm gates opened, because the nfet_01v8_lvt half of the gate, at the same width as the pfet, holds far more channel charge at 0.9 V. vcm fell by 2.9 mV at the MSB step and was still 1 mV low at the next strobe. The lvt nfet is now half the pfet's width, which cuts the charge to 9 to 16 fC at size 16 (scratch deck, tt to ff_hot), and the MSB settling time constant at ss_cold rises from 1.5 to 3.0 ns (bench dac_step), inside the 3.5 ns budget.
