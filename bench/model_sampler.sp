@@ -19,7 +19,7 @@
 .control
 save v(top_p) v(top_n)
 
-* Run through release and 24 conversions
+* Run through release and 12 conversions
 * The first hold follows power-down and is read but left out of the fit, so the model takes the
 * steady error of the later holds.
 echo "model_sampler: transient"
@@ -27,7 +27,7 @@ let start_time = 100n
 let period_time = 1u
 let hold_offset = 281.25n
 let read_delay = 5n
-let stop_time = start_time + 23*period_time + hold_offset + 2*read_delay
+let stop_time = start_time + 11*period_time + hold_offset + 2*read_delay
 tran 0.5n $&stop_time 0 1n
 
 * Print each hold's input, slope and held error
@@ -35,7 +35,7 @@ tran 0.5n $&stop_time 0 1n
 echo "model_sampler: held samples"
 let held_diff = v(top_p)-v(top_n)
 let index = 0
-while index < 24
+while index < 12
   let hold_time = start_time + index*period_time + hold_offset
   let read_time = hold_time + read_delay
   let held = 1e30

@@ -273,7 +273,7 @@ The model (model/sar_adc_model.sv) runs the very RTL of the logic around a real-
    * - Nine weights and the top-plate capacitance of each side
      - The extracted array with its plate drivers, the sampling switches held open and the comparator's input, stepped plate by plate at 10 kHz (bench/model_dac.sp)
    * - Held error against input level and slope
-     - The circuit of the sampler's own bench, 24 holds of a -1 dBFS sine at 31/64 of the sampling rate from power-down, fitted to a cubic in level and a quadratic in level times slope (bench/model_sampler.sp)
+     - The circuit of the sampler's own bench, 12 holds of a -1 dBFS sine at 31/64 of the sampling rate from power-down, fitted to a cubic in level and a quadratic in level times slope (bench/model_sampler.sp)
    * - kT/C noise
      - kT over each side's top-plate capacitance at the corner's temperature
    * - Comparator offset and noise

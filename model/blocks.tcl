@@ -551,7 +551,7 @@ proc block_parameters {bridge_scale} {
     set sampler [run_deck model_sampler]
     set rows {}
     set targets {}
-    for {set index 1} {$index < 24} {incr index} {
+    for {set index 1} {$index < 12} {incr index} {
         if {![dict exists $sampler sample_$index]} {
             fail "model_sampler printed no sample_$index"
         }
