@@ -255,7 +255,7 @@ Electrical characteristics
 The table below holds every row of the specification at the corners tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high resistors and capacitors) and ff_hot (ff, 85 C, 1.98 V, low resistors and capacitors). Min and max are taken over the corners and, where a row has a mismatch set, over its samples. Typical is the tt value without mismatch. The source says where each figure comes from:
 
 * model: the real-number model, with its parameters from block simulations at the same corner. Over the mismatch set each block simulation draws its own mismatch, independent of the other blocks and of the converter's die. That is a valid sample for DNL, INL and SNDR, but a sample of the model is not one die.
-* schematic, extracted array: transistor simulation of the schematic blocks with the drawn DAC core extracted in its place.
+* schematic, extracted array and switches: transistor simulation of the schematic blocks with the drawn DAC core and sampling switches extracted in their place.
 * RTL and routed logic: the logic's testbench and the stock OpenROAD flow.
 
 SNDR is taken at -1 dBFS and 2011/4096 of the sampling rate. Comparator noise is a .noise estimate of the comparator's integration phase, because ngspice has no periodic noise analysis. It is integrated from 244 Hz, one over a record of 4096 conversions, so that flicker noise is counted, to one over twice the integration time, which ends when the latch's pfets turn on. The model takes that figure. The table also gives the pessimistic figure with the integration ended when the latch's nfets turn on. Offset is untrimmed and is reported without a limit. Gain error is the fitted line's span over the ideal 1024 codes less 1024, and offset error is the fitted line at zero input less the ideal code centre 511.5, both from the eight DC conversions of bench convert.

@@ -130,7 +130,7 @@ def plot_wake(spec, out, corner):
     figure, (vcm_axes, code_axes) = plt.subplots(2, 1, figsize=(6.4, 4.0), dpi=100, sharex=True)
     vcm_axes.plot(time_us, vcm, linewidth=0.8, color="#1f4e9c")
     vcm_axes.set_ylabel("vcm (V)")
-    vcm_axes.set_title(f"Wake from power-down, {corner}, transistors with the extracted array", fontsize=9)
+    vcm_axes.set_title(f"Wake from power-down, {corner}, transistors with the extracted array and switches", fontsize=9)
     rises = np.flatnonzero((valid[1:] > vdd[1:] / 2) & (valid[:-1] <= vdd[:-1] / 2)) + 1
     codes = []
     for rise in rises:

@@ -22,7 +22,7 @@ SOURCES = {
     "logic": "RTL",
     "flow": "routed logic",
 }
-TRANSISTORS = "schematic, extracted array"
+TRANSISTORS = "schematic, extracted array and switches"
 
 # Reported figures that no row holds, read from each corner's logs
 LOGGED = (

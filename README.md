@@ -192,30 +192,32 @@ Run the comparator alone over 40 mismatch seeds at each corner, outside the test
 
 ## Testbench CPU time
 
-Each bench was run once at tt with one thread, with the circuits and decks of commit c895f35 and, for convert, wake, droop, supply and powerdown, with KLU as committed after it, by `signoff sim ... --samples 0` under `/usr/bin/time`, six at a time on 8 cores, so the times are a little high. A bench with rows that carry `at` runs those cases too, which the count gives. The budget is the plan's for each bench.
+Each bench was run once at tt with one thread, on the circuits and decks of commit 8158248 (bypass off, the DAC core and the sampling switch extracted), by `signoff sim ... --samples 0` under `/usr/bin/time`, six at a time on 8 cores, so the times are a little high. model was timed again at commit f06b2c8, with its sampler fit on 12 conversions. A bench with rows that carry `at` runs those cases too, which the count gives. The budget is the plan's for each bench.
 
 | Bench | Cases | CPU time | Budget |
 |---|---|---|---|
-| convert | 1 | 306 s | 180 s |
-| wake | 1 | 106 s | 180 s |
-| droop | 1 | 114 s | 180 s |
-| supply | 1 | 351 s | 600 s |
-| powerdown | 1 | 133 s | 180 s |
-| vcm_loop | 1 | 76 s | none |
-| vcm_replica_loop | 1 | 3.7 s | none |
-| vcm_op | 1 | 3.4 s | none |
-| vcm_startup | 1 | 29 s | none |
-| sampler_sine | 3 | 199 s | none |
-| sampler | 1 | 6.2 s | none |
-| comparator | 1 | 40 s | none |
-| cdac_op | 1 | 23 s | none |
-| dac_step | 1 | 32 s | none |
-| dac_weights (cdac) | 1 | 4.5 s | none |
-| model | 1 | 42 s | 90 s |
-| agreement | 1 | 258 s | 240 s |
-| logic | 1 | 21 s | none |
-| flow | 1 | 141 s | none |
+| convert | 1 | 226 s | 180 s |
+| wake | 1 | 114 s | 180 s |
+| droop | 1 | 134 s | 180 s |
+| supply | 1 | 431 s | 600 s |
+| powerdown | 1 | 158 s | 180 s |
+| vcm_loop | 1 | 89 s | none |
+| vcm_replica_loop | 1 | 5.7 s | none |
+| vcm_op | 1 | 4.9 s | none |
+| vcm_startup | 1 | 35 s | none |
+| sampler_sine | 3 | 274 s | none |
+| sampler | 1 | 9.1 s | none |
+| comparator | 1 | 45 s | none |
+| comparator_mismatch | 1 | 7.6 s | none |
+| cdac_op | 1 | 39 s | none |
+| dac_step | 1 | 39 s | none |
+| dac_weights (cdac) | 1 | 5.6 s | none |
+| switch_oxide (sample_switch) | 1 | 4.6 s | none |
+| model | 1 | 40 s | 90 s |
+| agreement | 1 | 353 s | 240 s |
+| logic | 1 | 23 s | none |
+| flow | 1 | 155 s | none |
 
-The model's block simulations take about 35 s of model's 42 s and the model itself under 2 s. model runs at each corner and at each of ten mismatch samples, 33 runs in all. agreement runs at each corner and at its two dies at tt, where its die decks add about 80 s (347 and 447 s in single runs on the working tree just before commit 732b3e4, under heavier load). The logic bench now checks 125 releases of pd and every half cycle of pd entry, and powerdown runs 8 cycles of a running clock beside its two stopped intervals.
+The model's block simulations take about 38 s of model's 40 s and the model itself under 2 s. model runs at each corner and at each of ten mismatch samples, 33 runs in all, so its sampler deck now fits 11 holds of a 12-conversion run, which gives the same figures as 23 of 24 within the model's noise (58.25 against 58.23 dB at tt). agreement runs at each corner and at its two dies at tt, where its die decks add the converter's expansion three more times.
 
-convert and agreement are over their budgets, because they need their eight and six conversions, and the overruns are listed in `signoff/pending`. wake runs three conversions and droop two judged ones, so that their mismatch runs at ss_cold and ff_hot fit in CI. The supply deck runs at a relative tolerance of 1e-3, which its averaged figures allow. Every whole-converter deck solves with KLU, which cut supply from 603 to 351 s and powerdown from 235 to 133 s with the same figures. The smaller decks of the model and the sampler gained nothing from it and keep the default solver, which .noise needs in any case.
+Turning device bypass off and extracting the sampling switch made the whole-converter decks 8 to 38% slower at tt (wake 106 to 114 s, agreement 258 to 353 s). convert now runs the four conversions that its line fit needs, in place of eight, and is still over its budget, like agreement, which needs its six conversions. Both overruns are listed in `signoff/pending`. wake runs three conversions and droop two judged ones, so that their mismatch runs at ss_cold and ff_hot fit in CI. The supply deck runs at a relative tolerance of 1e-3, which its averaged figures allow. Every whole-converter deck solves with KLU. The smaller decks of the model and the sampler gained nothing from it and keep the default solver, which .noise needs in any case. `.ci/run` prints its own CPU time, children included, which must stay within 150 CPU-minutes so that a two-core machine finishes it well inside CI's 120 minutes.
