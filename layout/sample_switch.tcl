@@ -5,8 +5,14 @@
 # are joined along their top edge, and one tap strap takes the group's body to
 # its lane. The boost pfets and the switch group sit together under the
 # bootstrap capacitor, so that gate and boost stay a few devices long.
+# The bridge reset pair sits at the left edge with its bridge terminals facing,
+# so that the bridge node is one short metal2 strap under the lanes.
 set groups {
+    reset vdd {
+        XRST pfet_01v8_lvt 0.42 0.35 bridge sample_b vcm
+    }
     logic_n vss {
+        XRSTN nfet_01v8_lvt 0.42 0.15 vcm pd bridge
         XIN nfet_01v8 0.42 0.15 sample_b sample vss
         XTN1 nfet_01v8 0.42 0.15 track sample_b vss
         XTN2 nfet_01v8 0.42 0.15 track pd vss
@@ -43,7 +49,6 @@ set groups {
         XGBP1 pfet_01v8 0.84 0.15 ground_bottom pull_up_off vdd
         XGBP2 pfet_01v8 0.84 0.15 ground_bottom delay3 vdd
         XHBP pfet_01v8 0.84 0.15 hold_bottom delay3 vdd
-        XRST pfet_01v8_lvt 0.42 0.35 bridge sample_b vcm
         XPGU pfet_01v8 0.42 0.15 pass_gate pull_up_late vdd
     }
     boost boost {
@@ -54,16 +59,17 @@ set groups {
         XPGD2 nfet_01v8 1 0.15 pass_gate gate bottom
         XDIS1 nfet_01v8 8 0.15 gate vdd discharge
         XSW nfet_01v8_lvt 3 0.15 top gate vin
+        XPD nfet_01v8_lvt 0.42 0.15 vin pd top
         XIND nfet_01v8_lvt 0.42 1 bottom gate vin
         XDIS2 nfet_01v8 8 0.15 discharge discharge_on vss
         XPGD0 nfet_01v8 0.42 0.15 pass_gate pulse vss
         XPGD1 nfet_01v8 0.42 0.15 pass_gate pull_up_off bottom
         XBOT nfet_01v8 1 0.15 bottom ground_bottom vss
         XHOLD nfet_01v8 3 0.15 bottom hold_bottom vss
-        XPD nfet_01v8_lvt 0.42 0.15 top pd vin
-        XRSTN nfet_01v8_lvt 0.42 0.15 bridge pd vcm
     }
 }
+set right_taps {logic_n}
+set strapped {bridge}
 set ports {vin top bridge vcm sample pd vdd vss}
 set probed {gate boost bottom pass_gate discharge}
 
@@ -176,6 +182,7 @@ snap internal
 
 # Collect each net's stubs as x, y of the via1 it rises from
 set stubs {}
+set straps {}
 proc add_stub {net x y} {
     dict lappend ::stubs $net [list $x $y]
 }
@@ -225,9 +232,14 @@ foreach {group body devices} $groups {
     set group_right [expr {$cursor - $ring_gap}]
     dict set group_spans $group [list $group_left $group_right]
 
-    # Join the rings along their top edge and tap the body at the left end
-    paint_box locali [expr {$group_left - 0.7}] -0.17 $group_right 0
-    set tap_x [expr {$group_left - 0.45}]
+    # Join the rings along their top edge and tap the body at one end
+    if {$group in $right_taps} {
+        paint_box locali $group_left -0.17 [expr {$group_right + 0.7}] 0
+        set tap_x [expr {$group_right + 0.45}]
+    } else {
+        paint_box locali [expr {$group_left - 0.7}] -0.17 $group_right 0
+        set tap_x [expr {$group_left - 0.45}]
+    }
     square mcon $tap_x -0.085 0.17
     square metal1 $tap_x -0.085 0.32
     square via1 $tap_x -0.085 0.26
@@ -253,9 +265,33 @@ load sample_switch
 dict lappend stubs boost [list $strap_x cap]
 dict lappend stubs bottom [list $bottom_strap_x cap]
 
-# Assign every net a lane by the left-edge rule
+# Join each strapped net's risers on metal2 below the lanes
+dict for {net points} $stubs {
+    if {$net ni $strapped} continue
+    set strap_y -1e9
+    set xs {}
+    foreach point $points {
+        lassign $point x from
+        set strap_y [expr {max($strap_y, $from)}]
+        lappend xs $x
+    }
+    set xs [lsort -real $xs]
+    foreach point $points {
+        lassign $point x from
+        paint_box metal2 [expr {$x - $stub_width / 2}] [expr {$from - 0.16}] \
+            [expr {$x + $stub_width / 2}] [expr {$strap_y + 0.16}]
+    }
+    set x1 [expr {[lindex $xs 0] - $stub_width / 2}]
+    set x2 [expr {[lindex $xs end] + $stub_width / 2}]
+    paint_box metal2 $x1 [expr {$strap_y - 0.16}] $x2 [expr {$strap_y + 0.16}]
+    dict set straps $net [list $x1 $x2 $strap_y]
+    puts "sample_switch: $net strapped on metal2, [format %.2f [expr {$x2 - $x1}]] um"
+}
+
+# Assign every other net a lane by the left-edge rule
 set spans {}
 dict for {net points} $stubs {
+    if {$net in $strapped} continue
     set xs {}
     foreach point $points {
         lappend xs [lindex $point 0]
@@ -310,8 +346,15 @@ foreach net {boost bottom} x [list $strap_x $bottom_strap_x] width [list $strap_
 }
 puts "sample_switch: capacitor strapped to boost and bottom"
 
-# Label the ports and the probed nets on their lanes
+# Label the ports and the probed nets on their lanes or straps
 foreach net [concat $ports $probed] {
+    if {[dict exists $straps $net]} {
+        lassign [dict get $straps $net] x1 x2 y
+        box values [dbu $x1] [dbu [expr {$y - 0.16}]] [dbu $x2] [dbu [expr {$y + 0.16}]]
+        label $net FreeSans 0 0 0 0 c metal2
+        port make
+        continue
+    }
     lassign [dict get $lanes $net] index x1 x2
     set y [lane_y $index]
     box values [dbu $x1] [dbu [expr {$y - $lane_width / 2}]] [dbu [expr {$x1 + $lane_width}]] \
