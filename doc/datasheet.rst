@@ -309,8 +309,8 @@ At 1 MS/s and tt the converter draws 49.7 uA from vdd (90 uW at 1.8 V), of which
      - 11,680
      - drawn, 145.8 x 80.1 um
    * - Sampling switches, 2 x one drawn cell
-     - 8,066
-     - drawn, 108.7 x 37.2 um each
+     - 8,177
+     - drawn, 110.2 x 37.2 um each
    * - SAR logic, placed and routed
      - 4,442
      - stock flow on sky130hd
@@ -324,7 +324,7 @@ At 1 MS/s and tt the converter draws 49.7 uA from vdd (90 uW at 1.8 V), of which
      - about 2,000
      - estimate from the schematic's devices
 
-The whole converter comes to about 42,800 um2 (0.043 mm2). The DAC core and the sampling switch are the drawn analog blocks, and the logic's area is the die of the stock flow.
+The whole converter comes to about 42,900 um2 (0.043 mm2). The DAC core and the sampling switch are the drawn analog blocks, and the logic's area is the die of the stock flow.
 
 .. figure:: cdac_layout.png
 
@@ -332,7 +332,7 @@ The whole converter comes to about 42,800 um2 (0.043 mm2). The DAC core and the 
 
 .. figure:: sample_switch_layout.png
 
-   The sampling switch: logic nfets, logic pfets, boost pfets and switch nfets from left to right, the metal3 lanes above them and the bootstrap capacitor over the boost pfets.
+   The sampling switch: the bridge reset pfet, logic nfets after the bridge reset nfet, logic pfets, boost pfets and switch nfets from left to right, the metal3 lanes above them and the bootstrap capacitor over the boost pfets.
 
 Known limitations
 -----------------

@@ -144,6 +144,9 @@ Vias painted at their cut size
 Pass gate wired across the row
    In the first placement the pass gate's pull-down XPGD0 sat at the end of the logic nfets, so the pass_gate lane ran across all the logic pfets to the switch group, and the extraction gave 24.1 fF on pass_gate. A kit capacitor of 12 to 25 fF there had already raised the charge device's oxide peak to 2.00 to 2.01 V (see Oxide peaks at the fast corner). XPGD0 now sits in the switch group and the pull-up XPGU at the end of the pfets beside the boost pfets, which gives 10.2 fF.
 
+Bridge lane along the whole row
+   The bridge pfet XRST sat among the logic pfets and the bridge nfet XRSTN at the far end of the switch group, so the bridge lane ran the whole 108 um row beside other lanes. The extraction (``signoff extract signoff/sample_switch.toml sample_switch`` at commit 8158248) gave 9.2 fF on bridge, of which 3.6 fF went to pd and 2.2 fF to pass_gate. The bridge node's budget is 0.2 Cu (about 6.9 fF), and the DAC core already puts 6.0 fF there, so the model at ff_hot (``signoff sim signoff/iloburstsar.toml model --corner ff_hot --samples 0`` with that extraction) gave 57.3 dB SNDR, 0.54 LSB DNL, 0.85 LSB INL and a 0.095 LSB rms INL sawtooth. XRST now sits alone at the left edge of the row and XRSTN first among the logic nfets, with their bridge terminals facing across the group gap and the nfets' tap moved to the group's right end. The bridge net is a 2.5 um metal2 strap between them that carries the port, with no lane along it, and XPD sits beside XSW so that the top lane spans two devices. At commit b3e7912 the same two runs give 0.70 fF on bridge and 3.0 fF on top (7.1 fF before), and 58.7 dB SNDR, 0.36 LSB DNL, 0.48 LSB INL and a 0.040 LSB rms sawtooth.
+
 Model and its block simulations
 -------------------------------
 

@@ -114,7 +114,7 @@ The DAC core is judged on its own by `signoff run signoff/cdac.toml`. The figure
 
 The extraction gives 25.1 fF from each top plate and 6.0 fF from each bridge node to vss. The bridge node's parasitic, which now includes its 16.9 um metal4 exit to the block's top edge, accounts for about 0.17 LSB of the carry error at ff_hot, and the residual spread of the MSB-array units for the rest. The layout is pictured in `doc/cdac_layout.png`, drawn by `doc/layout_png.py` from the GDS that `make layout` writes. Each block's shortest bench was also run at the four crossings of the specification's ranges, and the results are in `doc/crossings.rst`.
 
-The sampling switch is drawn as one cell that serves both sides, with its devices in one row under a channel of metal3 lanes and the bootstrap capacitor above the boost pfets, so that the gate and boost nets stay a few devices long. `signoff run signoff/sample_switch.toml` gives zero DRC errors, an LVS match of 50 devices and 8 ports and 4,033 um2 (108.7 x 37.2 um). Its row is the peak gate-to-terminal voltage of every device on the boosted node, from bench switch_oxide on the extraction, with one switch on a 1.1 pF kit capacitor and tracks that start 1.2 V from the held value. It gives 1.81 V at tt, 1.63 V at ss_cold and 1.986 V at ff_hot, which is open with sampler_oxide. Every converter bench simulates the extraction, and the layout is pictured in `doc/sample_switch_layout.png`.
+The sampling switch is drawn as one cell that serves both sides, with its devices in one row under a channel of metal3 lanes and the bootstrap capacitor above the boost pfets, so that the gate and boost nets stay a few devices long. The bridge reset pair (XRST and XRSTN) sits at the left edge of the row with its bridge terminals facing each other, and the bridge net is a 2.5 um metal2 strap between them that carries the bridge port, with no lane along it. `signoff run signoff/sample_switch.toml` gives zero DRC errors, an LVS match of 50 devices and 8 ports and 4,088 um2 (110.2 x 37.2 um). Its row is the peak gate-to-terminal voltage of every device on the boosted node, from bench switch_oxide on the extraction, with one switch on a 1.1 pF kit capacitor and tracks that start 1.2 V from the held value. It gives 1.81 V at tt, 1.63 V at ss_cold and 1.986 V at ff_hot, which is open with sampler_oxide. Every converter bench simulates the extraction, and the layout is pictured in `doc/sample_switch_layout.png`.
 
 ## Commands
 
