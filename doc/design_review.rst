@@ -136,7 +136,7 @@ The findings R1 to R8 came from working concrete failing cases through the archi
      - A model sample's capacitors, sampler and comparator came from three dies, none the converter's, because the kit draws mismatch in instance order.
      - The model could not be held to the transistors under mismatch
      - At its mismatch samples the agreement takes every model parameter from decks that expand the whole converter first, in the converter benches' order, and measure the blocks inside it. The model bench keeps independent draws for each block, and the README and the datasheet say so.
-     - Bench agreement at dies 6 and 7 (seeds fixed in signoff/iloburstsar.toml) prints the die's comparator offset and the shift of the model's transitions, and checks four of the kit's draws for equality across its decks. Given another die's offset in a scratch copy, the model missed the transistors by 9 codes at die 6.
+     - Bench agreement at dies 9 and 2 (seeds fixed in signoff/iloburstsar.toml, the largest negative and positive comparator offsets of seeds 1 to 10 inside the whole converter at tt) prints the die's comparator offset and the shift of the model's transitions, and checks four of the kit's draws for equality across its decks. Given another die's offset in a scratch copy, the model missed the transistors by 9 codes at die 6.
    * - R26
      - The comparator's .noise window started at 1 MHz, so the flicker noise that a 4096-point record holds was left out.
      - Optimistic by up to 1.5 times
