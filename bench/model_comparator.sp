@@ -87,7 +87,7 @@ if (decided[0] = 1) | (decided[1] = 0)
   echo "note: the decision does not change sign within 30 mV, so no offset is given"
   quit 1
 end
-repeat 16
+repeat 12
   let input = (bounds[0] + bounds[1])/2
   alter vinput_p dc = 0.9+input/2
   alter vinput_n dc = 0.9-input/2

@@ -23,7 +23,7 @@ Vin_n vin_n_source 0 {vcmref-vin_wake/2}
 
 .control
 save v(valid) v(code_value) v(vdd) v(vcm) v(vcm_ref) v(strobe) v(sample) v(pd_in) v(xanalog.top_p) v(xanalog.top_n)
-tran 0.5n 2.96u 0 2n
+tran 0.5n 1.98u 0 2n
 
 * Keep the waveform for the datasheet's plot
 wrdata wake_waveform.txt v(vcm) v(code_value) v(valid) v(pd_in) v(vdd)
@@ -60,8 +60,10 @@ meas tran vcm_first_hold find v(vcm) at=first_hold
 let first_hold_us = (first_hold - release_time)*1e6
 echo "wake_first_hold_us = $&first_hold_us"
 
-* Last code and the settled Vcm
-meas tran last_valid when validn=0.5 rise=3
+* Second code and the settled Vcm
+* Vcm has settled well before the second hold, which the gap below checks, so the second code is
+* the settled one.
+meas tran last_valid when validn=0.5 rise=2
 let last_read = last_valid + 10n
 meas tran last_code find v(code_value) at=last_read
 meas tran vcm_last find v(vcm) at=last_valid

@@ -213,18 +213,18 @@ With pd high, a running clock still toggles the clock buffer and the clock pins 
      - ff_hot
    * - clk stopped low
      - 0.023
-     - 0.0025
+     - 0.0024
      - 4.06
    * - clk stopped high
      - 0.023
-     - 0.0027
+     - 0.0025
      - 4.06
    * - clk running at 16 MHz
      - 10.0
      - 8.1
      - 18.1
 
-The figures come from ``signoff sim signoff/iloburstsar.toml powerdown --corner CORNER``, on the schematic blocks with the extracted array and the synthesised logic on kit transistors. They include the logic's supply, and the running-clock figure is averaged over 8 cycles. The powerdown bench prints its currents in uA, and the configuration tells signoff so (as_printed), because 0.0027 uA against a 5 uA limit would otherwise look like a missing unit prefix.
+The figures come from bench powerdown in the clean-clone run of the electrical table below, on the schematic blocks with the extracted array and switches and the synthesised logic on kit transistors. They include the logic's supply, and the running-clock figure is averaged over 8 cycles. The powerdown bench prints its currents in uA, and the configuration tells signoff so (as_printed), because 0.0025 uA against a 5 uA limit would otherwise look like a missing unit prefix.
 
 Pin capacitance
 ~~~~~~~~~~~~~~~
@@ -243,8 +243,8 @@ Pin capacitance
      - 1.7 fF (1.6 to 1.9)
      - Input A of buf_2, the same Liberty files
    * - vin_p, vin_n
-     - 1.19 pF (1.03 to 1.38) while sample is high
-     - The array's top plate on each side, ctop_p_ff and ctop_n_ff of ``signoff sim signoff/iloburstsar.toml model`` at tt (ff_hot to ss_cold), extracted array. It is reached through the sampling switch. While the input is held, the pin sees only the switch, whose off capacitance is not characterised.
+     - 1.20 pF (1.03 to 1.38) while sample is high
+     - The array's top plate on each side, ctop_p_ff and ctop_n_ff of ``signoff sim signoff/iloburstsar.toml model`` at tt (ff_hot to ss_cold) in the clean-clone run, extracted array and switches. It is reached through the sampling switch. While the input is held, the pin sees only the switch, whose off capacitance is not characterised.
    * - code[9:0], valid
      - outputs
      - Driven by the routed logic's output buffers and timed into 10 fF
@@ -260,7 +260,7 @@ The table below holds every row of the specification at the corners tt (27 C, 1.
 
 SNDR is taken at -1 dBFS and 2011/4096 of the sampling rate. Comparator noise is a .noise estimate of the comparator's integration phase, because ngspice has no periodic noise analysis. It is integrated from 244 Hz, one over a record of 4096 conversions, so that flicker noise is counted, to one over twice the integration time, which ends when the latch's pfets turn on. The model takes that figure. The table also gives the pessimistic figure with the integration ended when the latch's nfets turn on. Offset is untrimmed and is reported without a limit. Gain error is the fitted line's span over the ideal 1024 codes less 1024, and offset error is the fitted line at zero input less the ideal code centre 511.5, both from the eight DC conversions of bench convert.
 
-Every figure in the table and in the plots below comes from the ``signoff run`` of ``make test`` in one ``.ci/run`` on a clean clone of commit 8fd6bdf, which took 1,514 s on 8 cores. ``make test`` leaves the full report in ``build/signoff/iloburstsar/spec/table.md``.
+Every figure in the table and in the plots below comes from the ``signoff run`` of ``make test`` in one ``.ci/run`` on a clean clone of commit 4542ecc, which took WALLTIME s and CPUTIME CPU-minutes on 8 cores, with device bypass off in every deck. ``make test`` leaves the full report in ``build/signoff/iloburstsar/spec/table.md``.
 
 The model (model/sar_adc_model.sv) runs the very RTL of the logic around a real-number model of the analog blocks. Its parameters come from four block simulations that the model bench makes at each corner and mismatch sample (model/blocks.tcl):
 
@@ -277,7 +277,7 @@ The model (model/sar_adc_model.sv) runs the very RTL of the logic around a real-
    * - kT/C noise
      - kT over each side's top-plate capacitance at the corner's temperature
    * - Comparator offset and noise
-     - A bisection of the comparator's threshold to a few microvolts, and a .noise estimate of its integration phase at that threshold over both windows (bench/model_comparator.sp)
+     - A bisection of the comparator's threshold to 15 uV, and a .noise estimate of its integration phase at that threshold over both windows (bench/model_comparator.sp)
 
 The model converts a 4096-point coherent sine for SNDR and a 65536-point ramp, 5% past each end, for DNL, INL and offset by code density.
 
@@ -296,7 +296,7 @@ The model is held to the transistors on six DC conversions (bench agreement). Th
 Power and area
 --------------
 
-At 1 MS/s and tt the converter draws 49.7 uA from vdd (90 uW at 1.8 V), of which 14.5 uA is the logic, in bench supply with the synthesised logic on kit transistors. The references draw 2.29 uA together and the bias pin 5 uA. In power-down with the clock stopped it draws 0.023 uA at tt, 0.0027 uA at ss_cold and 4.06 uA at ff_hot, and with the clock running 10.0, 8.1 and 18.1 uA (bench powerdown). The Vcm buffer's wake source draws a few hundred microamperes for about 0.2 us after release.
+At 1 MS/s and tt the converter draws 51.4 uA from vdd (92 uW at 1.8 V), of which 14.5 uA is the logic, in bench supply with the synthesised logic on kit transistors. The references draw 2.28 uA together and the bias pin 5 uA. In power-down with the clock stopped it draws 0.023 uA at tt, 0.0025 uA at ss_cold and 4.06 uA at ff_hot, and with the clock running 10.0, 8.1 and 18.1 uA (bench powerdown). The Vcm buffer's wake source draws a few hundred microamperes for about 0.2 us after release.
 
 .. list-table::
    :header-rows: 1
@@ -339,7 +339,7 @@ Known limitations
 
 The items below are measured and open. Each is listed in ``signoff/pending`` with its figures.
 
-* vcm sits up to 8.8 mV from vcm_ref over ten mismatch seeds (bench vcm_op), against a design target of 5 mV. The droop rows still hold with this offset, at 1.05 mV or less against 1.2 mV.
-* The bootstrap's charge and pass devices see 1.986 V across their oxide at ff_hot for tens of picoseconds at each track start (bench sampler_sine), 6 mV above the highest supply, and 1.986 V on the extracted switch alone (bench switch_oxide).
+* vcm sits up to 8.9 mV from vcm_ref over ten mismatch seeds (bench vcm_op), against the 5 mV of the project's row vcm_offset, which three recorded attempts show out of reach. The droop rows still hold with this offset, at 0.40 mV or less against 1.2 mV.
+* The bootstrap's pass device sees 1.986 V across its oxide at ff_hot for tens of picoseconds at each track start, on the extracted switch in the converter (bench sampler_sine) and alone (bench switch_oxide), 6 mV above the highest supply. Three recorded attempts show the rows sampler_oxide and switch_oxide out of reach with this bootstrap, because in the hold state its charge and pass devices each have one terminal at vdd and one at vss.
 * The comparator's offset sigma is 5.53 to 5.78 mV over 40 seeds at each corner, with 95% intervals that reach 7.43 mV at ff_hot (schematic comparator alone, ``make comparator-mismatch`` at commit e0e146b, recorded in Comparator offset over mismatch). The model bench's ten seeds give 7.3 to 7.7 mV. Its .noise estimate reaches 423 uV rms at ff_hot (503 uV with the window ended at the latch nfets' onset), against design targets of 5 mV and 300 uV. SNDR, DNL and INL hold their rows with both. The offset row is taken without mismatch. Over the mismatch set the converter's offset spans -5.8 to +5.1 LSB (bench model), nearly all of it the comparator's, so trim it in the system if you need a smaller one.
 * The Vcm buffer's wake source peaks at 286 to 467 uA over ten seeds, against a design target of 150 uA. Allow for it in the supply's decoupling.

@@ -46,7 +46,7 @@ The findings R1 to R8 came from working concrete failing cases through the archi
      - The SNDR budget understated the bridge node's INL sawtooth and the mismatch DNL at the major transitions.
      - Costs margin on the model rows
      - Cx at most 0.2 Cu with the LSB array and bridge clustered at the centre, comparator noise at most 0.3 mV rms, sampler distortion at most -70 dBc.
-     - ``make bridge-sweep`` runs the model at every corner with Cx at 0, at the extracted value (4.8 fF) and at twice it, and writes SNDR and the INL sawtooth into doc/bridge_sweep.rst. SNDR stays at 58.47 dB or more at twice the extracted value (model, run of commit f66f26f).
+     - ``make bridge-sweep`` runs the model at every corner with Cx at 0, at its extracted value (6.0 fF from the DAC core since R20, with the switch's strap beside it) and at twice it, and writes SNDR and the INL sawtooth into doc/bridge_sweep.rst. SNDR stays at 58.47 dB or more at twice the extracted value (model, run of commit f66f26f).
    * - R8
      - The benches at their CPU ceilings, the planted faults and the build add up to more than the 30-minute aim of CI.
      - Risks the CI time aim
@@ -100,7 +100,7 @@ The findings R1 to R8 came from working concrete failing cases through the archi
    * - R18
      - The mismatch runs of wake and droop, added to the first cut's benches, push CI past its 30-minute aim.
      - Misses the CI time aim
-     - Wake is cut to three conversions and droop to two judged conversions.
+     - Wake is cut to three conversions and droop to two judged conversions. Under R39, wake is cut again to two conversions, the first and the settled one.
      - The CPU time of each bench in the README, and the wall time that .ci/run prints. The model command takes about 40 s a corner and sample at tt, inside its 90 s.
    * - R19
      - With the bridge reset open in power-down, the bridge nodes float and rise above vdd at release.
@@ -160,8 +160,8 @@ The findings R1 to R8 came from working concrete failing cases through the archi
    * - R30
      - Only the DAC core is drawn, and there is no top-level layout, abstract or timing view, so the IP cannot yet be placed on a chip.
      - Limits the IP's use
-     - Planned for later work: the sampling switch and the comparator drawn one at a time, each extracted into every converter bench, then the assembly and its views.
-     - Planned: each drawn block's configuration of kind analog.
+     - The sampling switch is now drawn and extracted into every converter bench. The comparator, then the assembly and its views, are planned for later work.
+     - signoff/sample_switch.toml (zero DRC errors, an LVS match and the row switch_oxide) and the switch's extraction in every converter bench of signoff/iloburstsar.toml. Planned: the comparator's configuration.
    * - R31
      - With cal high at the first release, vcm and the top plates are far from their final values when the first calibration strobe would fall.
      - Breaks the calibration in its commonest use
@@ -205,5 +205,5 @@ The findings R1 to R8 came from working concrete failing cases through the archi
    * - R39
      - Held to two cores, a clean-clone CI took 67.6 minutes and 131 CPU-minutes before the sampling switch's extraction, and CI has 120 minutes on a machine that may have two cores.
      - CI past its limit, and nothing lands
-     - .ci/run prints its own CPU time, children included, and the whole run stays within 150 CPU-minutes. convert, over its 180 s budget with eight conversions, keeps the four that its line fit needs (both ends of the range and either side of mid-scale), since the agreement holds an LSB-array carry on transistors at every corner.
+     - .ci/run prints its own CPU time, children included, and the whole run stays within 150 CPU-minutes. convert, over its 180 s budget with eight conversions, keeps the four that its line fit needs (both ends of the range and either side of mid-scale), since the agreement holds an LSB-array carry on transistors at every corner. The first clean-clone run with the sampling switch extracted took 165 CPU-minutes, so wake keeps two conversions (the first and the settled one, which its deck checks against vcm_ref), supply averages two conversions of its DC input in place of four, the model's sampler fits 11 holds in place of 23 and its comparator bisection stops at 15 uV in place of 1 uV.
      - The CPU time that .ci/run prints, and each bench's CPU time in the README.

@@ -16,7 +16,7 @@ Replica offset
    vcm sat up to 18 mV below vcm_ref in the first cut. The cause was the difference in drain-source voltage between the current sources of the follower and the replica, a replica pull-up near triode at ss_cold, and a stacked diode that ran out of headroom there. The shunt and its diode now run at matched gate-source voltages, and the units are wider and longer. The replica is one follower finger, and its pull-up and the amplifier's matching pull-up are 5% wider than a follower's, which centres the remaining systematic offset (tt mean -0.1 mV over ten seeds, bench vcm_op).
 
 Replica offset under mismatch
-   Over ten seeds the offset still reaches 8.0 mV at tt, 8.2 mV at ss_cold and 8.8 mV at ff_hot (bench vcm_op), against the 5 mV of the row vcm_offset, which stays open. Runs of a scratch DC deck over 30 seeds at ss_cold (sigma 3.47 mV in the first cut) found that no single group dominates: four times the area of the pull-ups alone gives 2.81 mV, of the followers and replica 3.19, of the shunt and its diode 3.25, of the amplifier's mirror 3.37 and of its input pair 3.43. Four times the area of every group together gives 1.74 mV sigma and 5.6 mV worst, but it puts about 6 pF on the pmos bias line, which breaks the 0.219 us wake. Single 20/4 pull-ups gave 2.3 mV sigma over ten seeds but moved the mean from +0.5 to -9.8 mV over the corners, and stacked pull-ups and a doubled replica did no better. The larger mirror also lowered the replica loop's phase margin and was taken out. With the offset that remains, bench droop over three seeds gives at most 1.05 mV at ss_cold and 0.84 mV at ff_hot in the clean-clone run of commit 1198883, inside the 1.2 mV row.
+   Over ten seeds the offset still reaches 8.0 mV at tt, 8.2 mV at ss_cold and 8.8 mV at ff_hot (bench vcm_op), against the 5 mV of the row vcm_offset, which three recorded attempts (doc/attempts) show out of reach. Runs of a scratch DC deck over 30 seeds at ss_cold (sigma 3.47 mV in the first cut) found that no single group dominates: four times the area of the pull-ups alone gives 2.81 mV, of the followers and replica 3.19, of the shunt and its diode 3.25, of the amplifier's mirror 3.37 and of its input pair 3.43. Four times the area of every group together gives 1.74 mV sigma and 5.6 mV worst, but it puts about 6 pF on the pmos bias line, which breaks the 0.219 us wake. Single 20/4 pull-ups gave 2.3 mV sigma over ten seeds but moved the mean from +0.5 to -9.8 mV over the corners, and stacked pull-ups and a doubled replica did no better. The larger mirror also lowered the replica loop's phase margin and was taken out. With the offset that remains, bench droop over three seeds gives at most 1.05 mV at ss_cold and 0.84 mV at ff_hot in the clean-clone run of commit 1198883, inside the 1.2 mV row.
 
 Creeping bias line under mismatch
    The nbias pass device, a 0.42/0.15 nfet_01v8 with its gate at vdd, passed the 0.82 V bias in weak inversion, so nbias crept after release. Over ten seeds at ss_cold the quiescent current 2.5 to 3 us after release ranged from 8.2 to 28.3 uA (bench vcm_op). The pass device and the amplifier's series switch are now nfet_01v8_lvt 2/0.15, and the current is 26.5 to 29.5 uA.
@@ -67,7 +67,7 @@ Hold injection of the bootstrapped switch into vcm
    With a 6 um bootstrapped switch, bench droop missed its row at tt with 1.59 mV in the first window of a conversion. At the hold each switch dumped about 12 fC of channel charge onto its top plate, the array passed it to the bottom plates, which the Vcm gates hold, so vcm fell by 0.7 mV and was still 0.35 mV low at the first strobe, where the comparator's kickback adds its own dip. The transmission gate of the first cut had cancelled much of this between its two halves. A 3 um switch (270 to 380 ohm, 2.5 fF on the top plate) halves the charge, and droop gives 0.62 mV at tt, 0.69 mV at ss_cold and 0.71 mV at ff_hot, with sampler_sine still at 91 to 95 dB. A 2 um switch gave 1.02 mV at tt, in the first window of the low-input conversion, and was not kept.
 
 Oxide peaks at the fast corner
-   At every track start the pass gate's edge dips the discharged gate by a few millivolts through the discharge cascode, and the boosted node sits at vdd meanwhile, so the charge and pass devices see slightly more than vdd for tens of picoseconds: 1.988 V at ff_hot and 1.9955 V at ff, -40 C (bench sampler_sine). A slower discharge release (L of 0.5 and then 1 um) cut the dip from 16 to 14 mV, minimum pass-gate drivers changed nothing, a long pass-gate pull-down raised the pass gate to 1.821 V at tt, and a 2 um pass device brought the gate-to-bottom-plate stress back. Discharge devices of 8 um in place of 3 um give 1.986 V at ff_hot, and with the 3 um switch 1.986 V at ff_hot and 1.989 V at ff, 1.98 V, -40 C with high passives (Crossings), still above the 1.98 V of the row sampler_oxide, which stays open. A waveform of that run shows the pass gate kicked 7 mV above vdd by the pulse edge just before it falls, and the held gate 5 mV below vss as it falls. A kit capacitor of about 12 or 25 fF on the pass gate cut the pass device's peak to 1.982 V at ff_hot, but the slower edge raised the charge device's to 2.00 and 2.01 V, so it was not kept. On the extracted switch the peak is 1.9857 V at ff_hot, on the pass device, both in bench switch_oxide (`signoff sim signoff/sample_switch.toml switch_oxide --corner ff_hot`) and with both switches in bench sampler_sine (1.9856 V), so the row switch_oxide stays open with sampler_oxide.
+   At every track start the pass gate's edge dips the discharged gate by a few millivolts through the discharge cascode, and the boosted node sits at vdd meanwhile, so the charge and pass devices see slightly more than vdd for tens of picoseconds: 1.988 V at ff_hot and 1.9955 V at ff, -40 C (bench sampler_sine). A slower discharge release (L of 0.5 and then 1 um) cut the dip from 16 to 14 mV, minimum pass-gate drivers changed nothing, a long pass-gate pull-down raised the pass gate to 1.821 V at tt, and a 2 um pass device brought the gate-to-bottom-plate stress back. Discharge devices of 8 um in place of 3 um give 1.986 V at ff_hot, and with the 3 um switch 1.986 V at ff_hot and 1.989 V at ff, 1.98 V, -40 C with high passives (Crossings), still above the 1.98 V of the row sampler_oxide. A waveform of that run shows the pass gate kicked 7 mV above vdd by the pulse edge just before it falls, and the held gate 5 mV below vss as it falls. A kit capacitor of about 12 or 25 fF on the pass gate cut the pass device's peak to 1.982 V at ff_hot, but the slower edge raised the charge device's to 2.00 and 2.01 V, so it was not kept. On the extracted switch the peak is 1.9857 V at ff_hot, on the pass device, both in bench switch_oxide (`signoff sim signoff/sample_switch.toml switch_oxide --corner ff_hot`) and with both switches in bench sampler_sine (1.9856 V), so the row switch_oxide misses with sampler_oxide. Stronger pass-gate pull-ups, a capacitor from the pass gate to vdd and slower pulse pfets on copies of the extraction moved the excess between devices without removing it, and both rows carry three recorded attempts (doc/attempts) as out of reach.
 
 Slow bridge reset
    A minimum nfet_01v8_lvt as bridge reset is about 1.3 Mohm at 0.9 V at ss_cold, so its time constant with the bridge node exceeded the track phase. The reset switch is a pfet_01v8_lvt of 0.42/0.35 um gated by the inverted sample, at 69 kohm.

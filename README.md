@@ -62,47 +62,47 @@ The release of pd is synchronised to clk by two flip-flops, and the count resume
 
 ## Results
 
-Every figure below comes from the `signoff run` of `make test` in one `.ci/run` on a clean clone of commit 8fd6bdf, which took 1,514 s on 8 cores (ss_cold is ss, 1.62 V and -40 C with high resistors and capacitors, ff_hot is ff, 1.98 V and 85 C with low ones). The transistor rows simulate the schematic blocks with the extracted DAC core in place of spice/cdac.sp, and the logic is the Verilator model except in supply and powerdown, where it is the synthesised netlist on kit transistors. The model rows come from the real-number model, with parameters from block simulations at the same corner. Over a mismatch set each block simulation draws its own mismatch, so a model sample is not one die. The datasheet, `doc/datasheet.rst`, gives every row of the specification with its min, typical and max, its bench and its source, and the full report is in `build/signoff/iloburstsar/spec/table.md` after `make test`.
+Every figure below comes from the `signoff run` of `make test` in one `.ci/run` on a clean clone of commit 4542ecc, which took WALLTIME s and CPUTIME CPU-minutes on 8 cores (ss_cold is ss, 1.62 V and -40 C with high resistors and capacitors, ff_hot is ff, 1.98 V and 85 C with low ones). Every deck ran with device bypass off. The transistor rows simulate the schematic blocks with the extracted DAC core and the extracted sampling switches in place of spice/cdac.sp and spice/sample_switch.sp, and the logic is the Verilator model except in supply and powerdown, where it is the synthesised netlist on kit transistors. The model rows come from the real-number model, with parameters from block simulations at the same corner. Over a mismatch set each block simulation draws its own mismatch, so a model sample is not one die. The datasheet, `doc/datasheet.rst`, gives every row of the specification with its min, typical and max, its bench and its source, and the full report is in `build/signoff/iloburstsar/spec/table.md` after `make test`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| SNDR at -1 dBFS near Nyquist, model (dB) | at least 56 | 59.72 | 60.09 | 59.12 | model |
-| Peak DNL over ten mismatch samples, model (LSB) | at most 0.8 | 0.29 | 0.26 | 0.34 | model |
-| Peak INL over ten mismatch samples, model (LSB) | at most 1.0 | 0.43 | 0.42 | 0.42 | model |
-| Offset, untrimmed, model (LSB) | reported | -0.066 | -0.066 | -0.049 | model |
+| SNDR at -1 dBFS near Nyquist, model (dB) | at least 56 | 59.41 | 59.87 | 58.68 | model |
+| Peak DNL over ten mismatch samples, model (LSB) | at most 0.8 | 0.36 | 0.34 | 0.44 | model |
+| Peak INL over ten mismatch samples, model (LSB) | at most 1.0 | 0.53 | 0.43 | 0.56 | model |
+| Offset, untrimmed, model (LSB) | reported | -0.049 | -0.049 | -0.033 | model |
 | Comparator noise, rms, .noise estimate to the latch pfets' onset (uV) | reported | 321 | 252 | 423 | model |
 | The same to the latch nfets' onset (uV) | none | 405 | 309 | 503 | model |
 | Model against transistors on six DC conversions (LSB) | at most 1 | 0 | 0 | 0 | agreement |
 | The same, inputs half an LSB from the model's transitions (LSB) | exactly 0 | 0 | 0 | 0 | agreement |
-| The same on the converter's own dies 6 and 7 (LSB) | exactly 0 | 0, 0 | | | agreement |
-| DC conversions against their fitted line (LSB) | at most 1.5 | 0.22 | 0.52 | 0.76 | convert |
-| Gain error of those conversions (LSB) | reported | 23.4 | 19.0 | 26.3 | convert |
-| Offset error of those conversions (LSB) | reported | -0.11 | -0.09 | 0.00 | convert |
+| The same on the converter's own dies 9 and 2 (LSB) | exactly 0 | 0, 0 | | | agreement |
+| DC conversions against their fitted line (LSB) | at most 1.5 | 0.27 | 0.02 | 0.26 | convert |
+| Gain error of those conversions (LSB) | reported | 27.0 | 23.4 | 31.8 | convert |
+| Offset error of those conversions (LSB) | reported | 0.26 | 0.01 | 0.25 | convert |
 | First conversion after wake against the settled code (LSB) | at most 2 | 0 | 0 | 0 | wake |
 | The same over three mismatch seeds (LSB) | at most 2 | | 0 | 1 | wake |
 | Release of pd to the end of the first conversion (us) | at most 2 | 0.876 | 0.876 | 0.876 | wake |
-| Vcm droop at each decision (mV) | at most 1.2 | 0.84 | 1.00 | 0.86 | droop |
-| The same over three mismatch seeds (mV) | at most 1.2 | | 1.06 | 0.87 | droop |
-| Phase margin of the Vcm buffer loop (deg) | at least 45 | 69.4 | 80.9 | 66.0 | vcm_loop |
+| Vcm droop at each decision (mV) | at most 1.2 | 0.35 | 0.32 | 0.39 | droop |
+| The same over three mismatch seeds (mV) | at most 1.2 | | 0.33 | 0.40 | droop |
+| Phase margin of the Vcm buffer loop (deg) | at least 45 | 69.5 | 81.0 | 66.0 | vcm_loop |
 | Phase margin of the replica loop (deg) | at least 45 | 67.8 | 73.9 | 65.2 | vcm_replica_loop |
-| vcm at the earliest first hold, ten seeds, worst (mV) | at most 50 | 19.9 | 17.6 | 19.9 | vcm_op |
-| vcm - vcm_ref, ten seeds, worst magnitude (mV) | at most 5 | 8.0 | 8.2 | 8.8 (open) | vcm_op |
-| Start-up of vcm from 0, 0.6, 1.2 and 1.62 V, worst (us) | at most 1 | 0.28 | 0.39 | 0.46 | vcm_startup |
-| Supply current at 1 MS/s (uA) | at most 170 | 49.7 | | | supply |
-| Reference current, reported (uA) | none | 2.29 | | | supply |
+| vcm at the earliest first hold, ten seeds, worst (mV) | at most 50 | 17.8 | 16.9 | 17.3 | vcm_op |
+| vcm - vcm_ref, ten seeds, worst magnitude (mV) | at most 5 | 8.2 | 8.2 | 8.9 (out of reach) | vcm_op |
+| Start-up of vcm from 0, 0.6, 1.2 and 1.62 V, worst (us) | at most 1 | 0.27 | 0.36 | 0.45 | vcm_startup |
+| Supply current at 1 MS/s (uA) | at most 170 | 51.4 | | | supply |
+| Reference current, reported (uA) | none | 2.28 | | | supply |
 | Bias current, reported (uA) | none | 5.0 | | | supply |
-| Power-down current, clock stopped (uA) | at most 5 | 0.023 | 0.0027 | 4.06 | powerdown |
+| Power-down current, clock stopped (uA) | at most 5 | 0.023 | 0.0025 | 4.06 | powerdown |
 | Power-down current, clock running at 16 MHz (uA) | none | 10.0 | 8.1 | 18.1 | powerdown |
-| SNDR of the sampling network alone (dB) | at least 70 | 94.5 | 91.2 | 95.4 | sampler_sine |
-| Peak gate-to-terminal voltage on the boosted node (V) | at most 1.98 | 1.81 | 1.63 | 1.986 (open) | sampler_sine |
+| SNDR of the sampling network alone (dB) | at least 70 | 96.0 | 90.5 | 98.3 | sampler_sine |
+| Peak gate-to-terminal voltage on the boosted node (V) | at most 1.98 | 1.81 | 1.63 | 1.986 (out of reach) | sampler_sine |
 | Hold drift over 600 ns at ff, 1.62 V, 85 C (LSB) | at most 0.25 | | | 0.044 | sampler |
 | Failed checks of the logic testbench around the model | 0 | 0 | | | logic |
 | Outputs unknown, and of the wrong value, in the reset test | 0 | 0, 0 | | | logic |
 | Route violations, and worst setup and hold slack at the slow and fast Liberty corners with 5% derate (ns) | 0, at least 0 | 0, 1.38, 0.111 | | | flow |
 
-Rows of the sampler, of the Vcm buffer's first hold, offset and start-up, of the exact agreement and of the reset test's values are the project's own. The two marked open are listed in `signoff/pending` with the attempts made. Comparator noise is a .noise estimate of the comparator's integration phase, because ngspice has no periodic noise analysis. It is integrated from 244 Hz, one over a record of 4096 conversions, to one over twice the integration time. The model takes the figure whose integration ends when the latch's pfets turn on, and the figure that ends when its nfets turn on is printed beside it.
+Rows of the sampler, of the Vcm buffer's first hold, offset and start-up, of the exact agreement and of the reset test's values are the project's own. The two marked out of reach are unmet and listed in `signoff/pending`, and the records of three attempts on each, which the rows name, are in `doc/attempts/`. Comparator noise is a .noise estimate of the comparator's integration phase, because ngspice has no periodic noise analysis. It is integrated from 244 Hz, one over a record of 4096 conversions, to one over twice the integration time. The model takes the figure whose integration ends when the latch's pfets turn on, and the figure that ends when its nfets turn on is printed beside it.
 
-The agreement places its six inputs half an LSB, on the model's own LSB, either side of the model's transitions into codes 512, 544 and 800, found by bisecting the model with noise off, and prints each input's distance from its transition beside both codes. At its two dies (mismatch seeds 6 and 7 at tt, fixed in `signoff/iloburstsar.toml` because signoff runs at least two samples) every model parameter except vrefp, vrefn and vcm comes from block simulations that expand the whole converter first, in the order of the converter benches, and measure the blocks inside it. Those three stay at the corner's nominal 1.5, 0.3 and 0.9 V, so a die's Vcm buffer offset does not reach the model. Their comparator offsets, +8.74 and -4.78 mV, are among the largest of seeds 1 to 10. They move the model's transitions by -3.8 and +2.1 LSB, and the transistors give the model's codes at half an LSB. The six planted faults (a swapped driver pair, a dead Vcm buffer, a missing MSB-array unit, and three in the logic: a slip in the SAR register's bit order, a counter that wraps to cycle 1 and a valid one cycle late) each fail their row in the same run. The model's SNDR and INL sawtooth with the bridge parasitic at zero, at its extracted value and at twice it are in `doc/bridge_sweep.rst`.
+The agreement places its six inputs half an LSB, on the model's own LSB, either side of the model's transitions into codes 512, 544 and 800, found by bisecting the model with noise off, and prints each input's distance from its transition beside both codes. At its two dies (mismatch seeds 9 and 2 at tt, fixed in `signoff/iloburstsar.toml` because signoff runs at least two samples) every model parameter except vrefp, vrefn and vcm comes from block simulations that expand the whole converter first, in the order of the converter benches, and measure the blocks inside it. Those three stay at the corner's nominal 1.5, 0.3 and 0.9 V, so a die's Vcm buffer offset does not reach the model. The two seeds give the largest negative and the largest positive comparator offset of seeds 1 to 10 inside the converter as now drawn (the die's comparator deck run by hand at each seed, commit e5d4acb). Their offsets, -6.14 and +2.55 mV, move the model's transitions by +2.7 and -1.2 LSB, and the transistors give the model's codes at half an LSB. The six planted faults (a swapped driver pair, a dead Vcm buffer, a missing MSB-array unit, and three in the logic: a slip in the SAR register's bit order, a counter that wraps to cycle 1 and a valid one cycle late) each fail their row in the same run. The model's SNDR and INL sawtooth with the bridge parasitic at zero, at its extracted value and at twice it are in `doc/bridge_sweep.rst`.
 
 The DAC core is judged on its own by `signoff run signoff/cdac.toml`. The figures of the DAC core below come from that run at commit 0e51e6b rather than from the clean-clone run: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match of 154 devices (94 live units and 60 dummies) and 23 ports, 145.8 x 80.1 um, and the extracted array's binary weights through the converter's own plate drivers.
 
@@ -114,7 +114,7 @@ The DAC core is judged on its own by `signoff run signoff/cdac.toml`. The figure
 
 The extraction gives 25.1 fF from each top plate and 6.0 fF from each bridge node to vss. The bridge node's parasitic, which now includes its 16.9 um metal4 exit to the block's top edge, accounts for about 0.17 LSB of the carry error at ff_hot, and the residual spread of the MSB-array units for the rest. The layout is pictured in `doc/cdac_layout.png`, drawn by `doc/layout_png.py` from the GDS that `make layout` writes. Each block's shortest bench was also run at the four crossings of the specification's ranges, and the results are in `doc/crossings.rst`.
 
-The sampling switch is drawn as one cell that serves both sides, with its devices in one row under a channel of metal3 lanes and the bootstrap capacitor above the boost pfets, so that the gate and boost nets stay a few devices long. The bridge reset pair (XRST and XRSTN) sits at the left edge of the row with its bridge terminals facing each other, and the bridge net is a 2.5 um metal2 strap between them that carries the bridge port, with no lane along it. `signoff run signoff/sample_switch.toml` gives zero DRC errors, an LVS match of 50 devices and 8 ports and 4,088 um2 (110.2 x 37.2 um). Its row is the peak gate-to-terminal voltage of every device on the boosted node, from bench switch_oxide on the extraction, with one switch on a 1.1 pF kit capacitor and tracks that start 1.2 V from the held value. It gives 1.81 V at tt, 1.63 V at ss_cold and 1.986 V at ff_hot, which is open with sampler_oxide. Every converter bench simulates the extraction, and the layout is pictured in `doc/sample_switch_layout.png`.
+The sampling switch is drawn as one cell that serves both sides, with its devices in one row under a channel of metal3 lanes and the bootstrap capacitor above the boost pfets, so that the gate and boost nets stay a few devices long. The bridge reset pair (XRST and XRSTN) sits at the left edge of the row with its bridge terminals facing each other, and the bridge net is a 2.5 um metal2 strap between them that carries the bridge port, with no lane along it. `signoff run signoff/sample_switch.toml` gives zero DRC errors, an LVS match of 50 devices and 8 ports and 4,088 um2 (110.2 x 37.2 um). Its row is the peak gate-to-terminal voltage of every device on the boosted node, from bench switch_oxide on the extraction, with one switch on a 1.1 pF kit capacitor and tracks that start 1.2 V from the held value. It gives 1.81 V at tt, 1.63 V at ss_cold and 1.986 V at ff_hot, which three recorded attempts show out of reach, as for sampler_oxide. Every converter bench simulates the extraction, and the layout is pictured in `doc/sample_switch_layout.png`.
 
 ## Commands
 
@@ -148,7 +148,7 @@ Run the tests, which build everything from source, run the known-answer tests of
 
     make test
 
-`.ci/run` does the same from a clean clone and prints the open items and its own wall time (1,514 s on 8 cores for the run above).
+`.ci/run` does the same from a clean clone and prints the open items, its own wall time and its CPU time with every child process counted.
 
 Run each block's shortest bench at the four crossings of the specification's ranges, outside the tests (about 30 CPU-minutes):
 
@@ -168,7 +168,7 @@ Run the comparator alone over 40 mismatch seeds at each corner, outside the test
 | Icarus Verilog 13 | The reset test of the logic |
 | OpenROAD-flow-scripts | The stock flow on the logic (`FLOW_HOME`, default /opt/orfs/flow), with OpenSTA for its slacks |
 | Yosys with read_slang | Synthesis of the logic onto sky130_fd_sc_hd |
-| Magic 8.3 | The DAC core's layout script, and with Netgen the extraction and LVS that signoff runs |
+| Magic 8.3 | The layout scripts of the DAC core and the sampling switch, and with Netgen the extraction and LVS that signoff runs |
 | KLayout | The kit's DRC deck, run by signoff, and the layout's picture |
 | tclsh 8.6 | The model's block simulations, the agreement bench, the logic bench runner, the flow script, the converter of the synthesised netlist into SPICE, the crossings and the bridge sweep |
 | Python 3 with NumPy | The line fit, the spectrum, the code density and the log checks, with their tests |
@@ -180,15 +180,15 @@ Run the comparator alone over 40 mismatch seeds at each corner, outside the test
 | Folder | Contents |
 |---|---|
 | spice/ | The leaf blocks (sample_switch, cdac, plate_driver, comparator, vcm_buffer), the logic interface cells sar_io, and the top level sar_analog.sp |
-| layout/ | The Magic Tcl script of the DAC core |
+| layout/ | The Magic Tcl scripts of the DAC core and the sampling switch |
 | rtl/ | sar_control.sv and its d_cosim wrapper |
 | model/ | The real-number model of the analog blocks and its testbench, the block simulations that give its parameters (blocks.tcl), the model, agreement and bridge-sweep commands, the self-checking logic testbench, the reset test and their runner |
 | bench/ | ngspice testbenches, the block decks of the model, the converter rig, the sampler rig, the track-state rig of the Vcm buffer benches, and the crossings runner |
 | flow/ | The synthesis script of the logic, the converter of its netlist into SPICE, and the OpenROAD flow's configuration, constraints and scripts |
-| signoff/ | The configurations (iloburstsar.toml of kind models, cdac.toml of kind analog), the locked limits copies and the list of open items |
+| signoff/ | The configurations (iloburstsar.toml of kind models, cdac.toml and sample_switch.toml of kind analog), the locked limits copies and the list of open items |
 | tests/ | Known-answer tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | analysis/ | The measurement scripts with known-answer tests: the line fit, the spectrum, code density, the operating-point log check and the comparator's offset statistics |
-| doc/ | The datasheet with the generators of its table and plots, the design review table, the design failure notes, the crossings, the bridge sweep and the comparator's mismatch run |
+| doc/ | The datasheet with the generators of its table and plots, the design review table, the design failure notes, the records of the attempts on the rows that are out of reach (doc/attempts/), the crossings, the bridge sweep and the comparator's mismatch run |
 
 ## Testbench CPU time
 
