@@ -191,7 +191,7 @@ The findings R1 to R8 came from working concrete failing cases through the archi
      - Every deck ran with bypass on. The whole converter then left charge errors on vcm, a 0.7 mV step within 15 ps as the SR latch switched, and the droop figure moved from 0.84 to 1.43 mV at tt as the step limit went from 2 to 0.125 ns, over the 1.2 mV row at the finer steps.
      - The droop row judged on a solver error
      - bypass=0 in the spice options of every configuration, every row rerun on that setting and the records drawn from that run. The droop deck's step limit is a parameter, step_limit, so the figure can be read at half the step.
-     - ``signoff sim signoff/iloburstsar.toml droop --corner tt`` and ``--corner ss_cold``, each also with ``--at step_limit=1n``, at commit 6b6c5dd (schematic blocks, extracted DAC core): 0.3476 and 0.3477 mV at tt, and 0.3212 and 0.3213 mV at ss_cold sample 1, so halving the step moves the figure by 0.0001 mV.
+     - ``signoff sim signoff/iloburstsar.toml droop --corner tt`` and ``--corner ss_cold``, each also with ``--at step_limit=1n``, at commit 6b6c5dd (schematic blocks, extracted DAC core): 0.3476 and 0.3477 mV at tt, and 0.3212 and 0.3213 mV at ss_cold sample 1, so halving the step moves the figure by 0.0001 mV. Again with the sampling switch extracted, at commit 4771f7c against the clean-clone run of 4542ecc at 2 ns: 0.3512 mV at tt at both limits, and 0.3262 and 0.3259 mV at ss_cold sample 1.
    * - R37
      - The comparator's offset sigma rested on ten seeds, one sample of ten dies read at three corners (7.3 to 7.7 mV), whose 95% interval is about 5.2 to 13.7 mV. A sigma of 4.02 mV at the same seeds inside the converter was taken as a gap that ten samples do not explain, though they do.
      - The trim range and the comparator's budgets sized on a sigma known to about 40%
