@@ -62,7 +62,7 @@ The release of pd is synchronised to clk by two flip-flops, and the count resume
 
 ## Results
 
-Every figure below comes from the `signoff run` of `make test` in one `.ci/run` on a clean clone of commit 4542ecc, which took WALLTIME s and CPUTIME CPU-minutes on 8 cores (ss_cold is ss, 1.62 V and -40 C with high resistors and capacitors, ff_hot is ff, 1.98 V and 85 C with low ones). Every deck ran with device bypass off. The transistor rows simulate the schematic blocks with the extracted DAC core and the extracted sampling switches in place of spice/cdac.sp and spice/sample_switch.sp, and the logic is the Verilator model except in supply and powerdown, where it is the synthesised netlist on kit transistors. The model rows come from the real-number model, with parameters from block simulations at the same corner. Over a mismatch set each block simulation draws its own mismatch, so a model sample is not one die. The datasheet, `doc/datasheet.rst`, gives every row of the specification with its min, typical and max, its bench and its source, and the full report is in `build/signoff/iloburstsar/spec/table.md` after `make test`.
+Every figure below comes from the `signoff run` of `make test` in one `.ci/run` on a clean clone of commit 4542ecc, which took 2,011 s and 165 CPU-minutes on 8 cores (ss_cold is ss, 1.62 V and -40 C with high resistors and capacitors, ff_hot is ff, 1.98 V and 85 C with low ones). Every deck ran with device bypass off. The transistor rows simulate the schematic blocks with the extracted DAC core and the extracted sampling switches in place of spice/cdac.sp and spice/sample_switch.sp, and the logic is the Verilator model except in supply and powerdown, where it is the synthesised netlist on kit transistors. The model rows come from the real-number model, with parameters from block simulations at the same corner. Over a mismatch set each block simulation draws its own mismatch, so a model sample is not one die. The datasheet, `doc/datasheet.rst`, gives every row of the specification with its min, typical and max, its bench and its source, and the full report is in `build/signoff/iloburstsar/spec/table.md` after `make test`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
