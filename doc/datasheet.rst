@@ -341,5 +341,5 @@ The items below are measured and open. Each is listed in ``signoff/pending`` wit
 
 * vcm sits up to 8.9 mV from vcm_ref over ten mismatch seeds (bench vcm_op), against the 5 mV of the project's row vcm_offset, which three recorded attempts show out of reach. The droop rows still hold with this offset, at 0.40 mV or less against 1.2 mV.
 * The bootstrap's pass device sees 1.986 V across its oxide at ff_hot for tens of picoseconds at each track start, on the extracted switch in the converter (bench sampler_sine) and alone (bench switch_oxide), 6 mV above the highest supply. Three recorded attempts show the rows sampler_oxide and switch_oxide out of reach with this bootstrap, because in the hold state its charge and pass devices each have one terminal at vdd and one at vss.
-* The comparator's offset sigma is 5.53 to 5.78 mV over 40 seeds at each corner, with 95% intervals that reach 7.43 mV at ff_hot (schematic comparator alone, ``make comparator-mismatch`` at commit e0e146b, recorded in Comparator offset over mismatch). The model bench's ten seeds give 7.3 to 7.7 mV. Its .noise estimate reaches 423 uV rms at ff_hot (503 uV with the window ended at the latch nfets' onset), against design targets of 5 mV and 300 uV. SNDR, DNL and INL hold their rows with both. The offset row is taken without mismatch. Over the mismatch set the converter's offset spans -5.8 to +5.1 LSB (bench model), nearly all of it the comparator's, so trim it in the system if you need a smaller one.
+* The comparator's offset sigma is 5.53 to 5.78 mV over 40 seeds at each corner, with 95% intervals that reach 7.43 mV at ff_hot (schematic comparator alone, ``make comparator-mismatch`` at commit e0e146b, recorded in Comparator offset over mismatch). The model bench's ten seeds give 7.3 to 7.7 mV. Its .noise estimate reaches 423 uV rms at ff_hot (503 uV with the window ended at the latch nfets' onset), against design targets of 5 mV and 300 uV. SNDR, DNL and INL hold their rows with both. The offset row is taken without mismatch. Over the mismatch set the converter's offset spans -5.8 to +5.0 LSB (bench model, clean-clone run), nearly all of it the comparator's, so trim it in the system if you need a smaller one.
 * The Vcm buffer's wake source peaks at 286 to 467 uA over ten seeds, against a design target of 150 uA. Allow for it in the supply's decoupling.
