@@ -192,14 +192,14 @@ Run the comparator alone over 40 mismatch seeds at each corner, outside the test
 
 ## Testbench CPU time
 
-Each bench was run once at tt with one thread, on the circuits and decks of commit 8158248 (bypass off, the DAC core and the sampling switch extracted), by `signoff sim ... --samples 0` under `/usr/bin/time`, six at a time on 8 cores, so the times are a little high. model was timed again at commit f06b2c8, with its sampler fit on 12 conversions. A bench with rows that carry `at` runs those cases too, which the count gives. The budget is the plan's for each bench.
+Each bench was run once at tt with one thread, on the circuits and decks of commit 8158248 (bypass off, the DAC core and the sampling switch extracted), by `signoff sim ... --samples 0` under `/usr/bin/time`, six at a time on 8 cores, so the times are a little high. convert, wake, supply, model and agreement were timed again on the switch as redrawn and the cuts below (commit 5c6d92c), five at a time on six cores. A bench with rows that carry `at` runs those cases too, which the count gives. The budget is the plan's for each bench.
 
 | Bench | Cases | CPU time | Budget |
 |---|---|---|---|
-| convert | 1 | 226 s | 180 s |
-| wake | 1 | 114 s | 180 s |
+| convert | 1 | 228 s | 180 s |
+| wake | 1 | 93 s | 180 s |
 | droop | 1 | 134 s | 180 s |
-| supply | 1 | 431 s | 600 s |
+| supply | 1 | 262 s | 600 s |
 | powerdown | 1 | 158 s | 180 s |
 | vcm_loop | 1 | 89 s | none |
 | vcm_replica_loop | 1 | 5.7 s | none |
@@ -213,11 +213,11 @@ Each bench was run once at tt with one thread, on the circuits and decks of comm
 | dac_step | 1 | 39 s | none |
 | dac_weights (cdac) | 1 | 5.6 s | none |
 | switch_oxide (sample_switch) | 1 | 4.6 s | none |
-| model | 1 | 40 s | 90 s |
-| agreement | 1 | 353 s | 240 s |
+| model | 1 | 37 s | 90 s |
+| agreement | 1 | 369 s | 240 s |
 | logic | 1 | 23 s | none |
 | flow | 1 | 155 s | none |
 
-The model's block simulations take about 38 s of model's 40 s and the model itself under 2 s. model runs at each corner and at each of ten mismatch samples, 33 runs in all, so its sampler deck now fits 11 holds of a 12-conversion run, which gives the same figures as 23 of 24 within the model's noise (58.25 against 58.23 dB at tt). agreement runs at each corner and at its two dies at tt, where its die decks add the converter's expansion three more times.
+The model's block simulations take about 35 s of model's 37 s and the model itself under 2 s. model runs at each corner and at each of ten mismatch samples, 33 runs in all, so its sampler deck fits 11 holds of a 12-conversion run, which gives the same figures as 23 of 24 within the model's noise (58.25 against 58.23 dB at tt), and its comparator bisection stops at 15 uV. agreement runs at each corner and at its two dies at tt, where its die decks expand the whole converter three more times (about 390 s each in the clean-clone run).
 
-Turning device bypass off and extracting the sampling switch made the whole-converter decks 8 to 38% slower at tt (wake 106 to 114 s, agreement 258 to 353 s). convert now runs the four conversions that its line fit needs, in place of eight, and is still over its budget, like agreement, which needs its six conversions. Both overruns are listed in `signoff/pending`. wake runs three conversions and droop two judged ones, so that their mismatch runs at ss_cold and ff_hot fit in CI. The supply deck runs at a relative tolerance of 1e-3, which its averaged figures allow. Every whole-converter deck solves with KLU. The smaller decks of the model and the sampler gained nothing from it and keep the default solver, which .noise needs in any case. `.ci/run` prints its own CPU time, children included, which must stay within 150 CPU-minutes so that a two-core machine finishes it well inside CI's 120 minutes.
+Turning device bypass off and extracting the sampling switch made the whole-converter decks 8 to 38% slower at tt (wake 106 to 114 s with three conversions, agreement 258 to 353 s), and the first clean-clone run on them took 165 CPU-minutes. Each bench over its budget was then cut to the conversions that its rows need. convert runs four conversions in place of eight (both ends of the range and either side of mid-scale), wake two (the first and the settled one, which its deck checks against vcm_ref), droop two judged ones, and supply averages two conversions of its DC input in place of four. convert is still over its budget, like agreement, which needs its six conversions, and both overruns are listed in `signoff/pending`. The supply deck runs at a relative tolerance of 1e-3, which its averaged figures allow. Every whole-converter deck solves with KLU. The smaller decks of the model and the sampler gained nothing from it and keep the default solver, which .noise needs in any case. `.ci/run` prints its own CPU time, children included, which must stay within 150 CPU-minutes so that a two-core machine finishes it well inside CI's 120 minutes.
