@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The locked corners pair slow transistors with cold, low supply and high passives, and fast transistors with hot, high supply and low passives. Each block's shortest bench was also run once at the four crossings that the specification's ranges allow, by bench/crossings.tcl, one bench at a time (``make crossings`` runs it for every bench), with the circuits that each bench holds as committed. Every figure below comes from those runs. Each bench that holds the DAC simulates its extracted array, and the other blocks are schematic.
+The locked corners pair slow transistors with cold, low supply and high passives, and fast transistors with hot, high supply and low passives. Each block's shortest bench was also run once at the four crossings that the specification's ranges allow, by bench/crossings.tcl, one bench at a time (``make crossings`` runs it for every bench), with the circuits that each bench holds as committed at 4771f7c, with bypass off. Every figure below comes from those runs. Each bench that holds the DAC or the sampling switches simulates their extractions, and the other blocks are schematic.
 
 .. list-table::
    :header-rows: 1
@@ -40,52 +40,52 @@ Results
      - fast, cold, passives high
    * - sampler_sine
      - SNDR (dB), at least 70
-     - 91.0
-     - 97.3
-     - 99.3
-     - 90.1
+     - 90.8
+     - 98.1
+     - 98.3
+     - 89.9
    * - sampler_sine
      - SFDR (dB)
-     - 91.6
-     - 97.8
-     - 99.6
+     - 91.2
+     - 99.0
+     - 99.1
      - 90.3
    * - sampler_sine
      - first hold error (LSB)
-     - 0.010
-     - 0.007
-     - 0.007
-     - 0.004
+     - 0.022
+     - 0.015
+     - 0.012
+     - 0.009
    * - sampler_sine
      - oxide peak on the boosted node (V)
-     - 1.635
-     - 1.626
      - 1.633
-     - 1.989
+     - 1.626
+     - 1.630
+     - 1.990
    * - dac_weights
      - carry DNL (LSB), at most 0.4
-     - 0.127
-     - 0.127
-     - 0.095
-     - 0.095
+     - 0.203
+     - 0.204
+     - 0.151
+     - 0.151
    * - dac_weights
      - top to bridge coupling (fF)
-     - 0.048
-     - 0.048
-     - 0.048
-     - 0.048
+     - -0.060
+     - -0.060
+     - -0.060
+     - -0.060
    * - dac_weights
      - LSB line to top coupling (fF)
-     - 0.076
-     - 0.076
-     - 0.076
-     - 0.076
+     - 0.067
+     - 0.067
+     - 0.067
+     - 0.067
    * - dac_step
      - MSB residue 25 ns after the edge (mV)
-     - 0.054
+     - 0.0619
      - 0.0001
-     - 0.002
-     - 0.0004
+     - 0.0002
+     - 0.0001
    * - comparator
      - wrong decisions at 0.9 V
      - 0
@@ -100,16 +100,16 @@ Results
      - 1.98
    * - vcm_op
      - vcm at the first hold against its final value (mV), at most 50
-     - 16.2
-     - 8.1
-     - 2.7
-     - 17.6
+     - 15.8
+     - 9.0
+     - 0.8
+     - 17.1
    * - vcm_op
      - vcm - vcm_ref (mV)
-     - 0.5
-     - 1.8
-     - 0.9
-     - 2.9
+     - 0.4
+     - 1.9
+     - 0.8
+     - 3.0
    * - vcm_op
      - wake peak (uA)
      - 289
@@ -118,14 +118,14 @@ Results
      - 511
    * - vcm_op
      - power-down current of the buffer (uA)
-     - 0.021
-     - 0.68
+     - 0.020
+     - 0.678
      - 0.039
-     - 0.022
+     - 0.020
    * - vcm_loop
      - phase margin (deg), at least 45
      - 81.9
-     - 68.5
+     - 68.6
      - 71.0
      - 72.5
    * - vcm_replica_loop
@@ -135,6 +135,6 @@ Results
      - 68.5
      - 70.0
 
-Every block works at every crossing, and every figure that has a row meets it, except the oxide peak at fast and cold with passives high. There the charge and pass devices of the bootstrap see 1.989 V for tens of picoseconds, the same overshoot that the locked fast corner shows (1.986 V), and the row sampler_oxide stays open for both. The sampler's SNDR at fast and hot with low supply and at slow and hot is also held by rows of signoff/iloburstsar.toml (sampler_sndr_fast_low_supply and sampler_sndr_slow_hot), so CI repeats those two cases.
+Every block works at every crossing, and every figure that has a row meets it, except the oxide peak at fast and cold with passives high. There the bootstrap's pass device sees 1.990 V for tens of picoseconds, the same overshoot that the locked fast corner shows (1.986 V), which three recorded attempts show out of reach with this bootstrap (row sampler_oxide). The sampler's SNDR at fast and hot with low supply and at slow and hot is also held by rows of signoff/iloburstsar.toml (sampler_sndr_fast_low_supply and sampler_sndr_slow_hot), so CI repeats those two cases.
 
 The comparator bench also decides at 0.6 V and 1.2 V of common mode. At 0.6 V it misses every decision at fast and cold with passives high, as it does at ss_cold in the locked corners. The converter never places the comparator there, because its inputs sit at vcm once the Vcm buffer has settled before the first hold, so that case is recorded and not mended.
