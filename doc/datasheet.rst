@@ -79,7 +79,7 @@ Release pd with clk running. The release is synchronised by two flip-flops and t
 
 .. figure:: wake.png
 
-   vcm and the codes after pd falls at ss_cold, from bench wake (transistors with the extracted array).
+   vcm and the codes after pd falls at ss_cold, from bench wake (transistors with the extracted array and switches).
 
 Digital interface
 -----------------

@@ -2,7 +2,7 @@
 
 ILOBURSTSAR is a 10-bit, 1 MS/s differential SAR ADC hard IP for SKY130. It is made for a sensor readout chip that wakes on a timer, converts a short burst and goes back to sleep, so it must reach full accuracy within 2 us of leaving power-down. The input is sampled on the top plates of a split capacitive DAC, and the bottom plates use Vcm-based switching: every plate rests at Vcm, and each bit cycle moves one capacitor per side, one to VREFP and its twin to VREFN. The analog blocks are hand-written SPICE on the kit's 1.8 V devices, and the SAR control is synthesisable SystemVerilog on sky130_fd_sc_hd.
 
-Every analog block is transistors, and the whole converter converts at every corner and over mismatch. The DAC core is drawn in Magic and extracted, and every bench that holds it simulates the extraction. SNDR, DNL and INL, whose records are too long for transistor runs, are judged on a real-number SystemVerilog model whose parameters come from block simulations at the same corner. Over the mismatch set each block simulation draws its own mismatch, independent of the other blocks and of the converter's die, which is a valid sample for DNL, INL and SNDR. The model is held to the transistors on six DC conversions half an LSB either side of its own transitions, at every corner and on two of the converter's own dies, where every model parameter comes from that die except vrefp, vrefn and vcm, which stay at the corner's nominal values. The SAR logic has a self-checking testbench around the model, a reset test in Icarus and a run of the stock OpenROAD flow. The user guide is `doc/datasheet.rst`. What is not met is listed in `signoff/pending`.
+Every analog block is transistors, and the whole converter converts at every corner and over mismatch. The DAC core and the sampling switch are drawn in Magic and extracted, and every bench that holds them simulates the extractions. SNDR, DNL and INL, whose records are too long for transistor runs, are judged on a real-number SystemVerilog model whose parameters come from block simulations at the same corner. Over the mismatch set each block simulation draws its own mismatch, independent of the other blocks and of the converter's die, which is a valid sample for DNL, INL and SNDR. The model is held to the transistors on six DC conversions half an LSB either side of its own transitions, at every corner and on two of the converter's own dies, where every model parameter comes from that die except vrefp, vrefn and vcm, which stay at the corner's nominal values. The SAR logic has a self-checking testbench around the model, a reset test in Icarus and a run of the stock OpenROAD flow. The user guide is `doc/datasheet.rst`. What is not met is listed in `signoff/pending`.
 
 ## Block diagram
 
