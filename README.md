@@ -62,14 +62,14 @@ The release of pd is synchronised to clk by two flip-flops, and the count resume
 
 ## Results
 
-Every figure below comes from the `signoff run` of `make test` in one `.ci/run` on a clean clone of commit 4542ecc, which took 2,011 s and 165 CPU-minutes on 8 cores (ss_cold is ss, 1.62 V and -40 C with high resistors and capacitors, ff_hot is ff, 1.98 V and 85 C with low ones). Every deck ran with device bypass off. The transistor rows simulate the schematic blocks with the extracted DAC core and the extracted sampling switches in place of spice/cdac.sp and spice/sample_switch.sp, and the logic is the Verilator model except in supply and powerdown, where it is the synthesised netlist on kit transistors. The model rows come from the real-number model, with parameters from block simulations at the same corner. Over a mismatch set each block simulation draws its own mismatch, so a model sample is not one die. The datasheet, `doc/datasheet.rst`, gives every row of the specification with its min, typical and max, its bench and its source, and the full report is in `build/signoff/iloburstsar/spec/table.md` after `make test`.
+Every figure below comes from the `signoff run` of `make test` in one `.ci/run` on a clean clone of commit 4771f7c, held to two cores by `taskset -c 0,1`, which took 4,737 s and 155.0 CPU-minutes (ss_cold is ss, 1.62 V and -40 C with high resistors and capacitors, ff_hot is ff, 1.98 V and 85 C with low ones). Every deck ran with device bypass off. The droop deck has since been cut to the first of its two judged conversions, which gave the figures below at every corner and seed in single runs of commit 2d7abd8. The transistor rows simulate the schematic blocks with the extracted DAC core and the extracted sampling switches in place of spice/cdac.sp and spice/sample_switch.sp, and the logic is the Verilator model except in supply and powerdown, where it is the synthesised netlist on kit transistors. The model rows come from the real-number model, with parameters from block simulations at the same corner. Over a mismatch set each block simulation draws its own mismatch, so a model sample is not one die. The datasheet, `doc/datasheet.rst`, gives every row of the specification with its min, typical and max, its bench and its source, and the full report is in `build/signoff/iloburstsar/spec/table.md` after `make test`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| SNDR at -1 dBFS near Nyquist, model (dB) | at least 56 | 59.41 | 59.87 | 58.68 | model |
+| SNDR at -1 dBFS near Nyquist, model (dB) | at least 56 | 59.43 | 59.86 | 58.67 | model |
 | Peak DNL over ten mismatch samples, model (LSB) | at most 0.8 | 0.36 | 0.34 | 0.44 | model |
 | Peak INL over ten mismatch samples, model (LSB) | at most 1.0 | 0.53 | 0.43 | 0.56 | model |
-| Offset, untrimmed, model (LSB) | reported | -0.049 | -0.049 | -0.033 | model |
+| Offset, untrimmed, model (LSB) | reported | -0.065 | -0.065 | -0.016 | model |
 | Comparator noise, rms, .noise estimate to the latch pfets' onset (uV) | reported | 321 | 252 | 423 | model |
 | The same to the latch nfets' onset (uV) | none | 405 | 309 | 503 | model |
 | Model against transistors on six DC conversions (LSB) | at most 1 | 0 | 0 | 0 | agreement |
@@ -102,7 +102,7 @@ Every figure below comes from the `signoff run` of `make test` in one `.ci/run` 
 
 Rows of the sampler, of the Vcm buffer's first hold, offset and start-up, of the exact agreement and of the reset test's values are the project's own. The two marked out of reach are unmet and listed in `signoff/pending`, and the records of three attempts on each, which the rows name, are in `doc/attempts/`. Comparator noise is a .noise estimate of the comparator's integration phase, because ngspice has no periodic noise analysis. It is integrated from 244 Hz, one over a record of 4096 conversions, to one over twice the integration time. The model takes the figure whose integration ends when the latch's pfets turn on, and the figure that ends when its nfets turn on is printed beside it.
 
-The agreement places its six inputs half an LSB, on the model's own LSB, either side of the model's transitions into codes 512, 544 and 800, found by bisecting the model with noise off, and prints each input's distance from its transition beside both codes. At its two dies (mismatch seeds 9 and 2 at tt, fixed in `signoff/iloburstsar.toml` because signoff runs at least two samples) every model parameter except vrefp, vrefn and vcm comes from block simulations that expand the whole converter first, in the order of the converter benches, and measure the blocks inside it. Those three stay at the corner's nominal 1.5, 0.3 and 0.9 V, so a die's Vcm buffer offset does not reach the model. The two seeds give the largest negative and the largest positive comparator offset of seeds 1 to 10 inside the converter as now drawn (the die's comparator deck run by hand at each seed, commit e5d4acb). Their offsets, -6.14 and +2.55 mV, move the model's transitions by +2.7 and -1.2 LSB, and the transistors give the model's codes at half an LSB. The six planted faults (a swapped driver pair, a dead Vcm buffer, a missing MSB-array unit, and three in the logic: a slip in the SAR register's bit order, a counter that wraps to cycle 1 and a valid one cycle late) each fail their row in the same run. The model's SNDR and INL sawtooth with the bridge parasitic at zero, at its extracted value and at twice it are in `doc/bridge_sweep.rst`.
+The agreement places its six inputs half an LSB, on the model's own LSB, either side of the model's transitions into codes 512, 544 and 800, found by bisecting the model with noise off, and prints each input's distance from its transition beside both codes. At its two dies (mismatch seeds 9 and 2 at tt, fixed in `signoff/iloburstsar.toml` because signoff runs at least two samples) every model parameter except vrefp, vrefn and vcm comes from block simulations that expand the whole converter first, in the order of the converter benches, and measure the blocks inside it. Those three stay at the corner's nominal 1.5, 0.3 and 0.9 V, so a die's Vcm buffer offset does not reach the model. The two seeds give the largest negative and the largest positive comparator offset of seeds 1 to 10 inside the converter as now drawn (the die's comparator deck of the agreement run alone at each seed, commit e5d4acb). Their offsets, -6.14 and +2.55 mV, move the model's transitions by +2.7 and -1.2 LSB, and the transistors give the model's codes at half an LSB. The six planted faults (a swapped driver pair, a dead Vcm buffer, a missing MSB-array unit, and three in the logic: a slip in the SAR register's bit order, a counter that wraps to cycle 1 and a valid one cycle late) each fail their row in the same run. The model's SNDR and INL sawtooth with the bridge parasitic at zero, at its extracted value and at twice it are in `doc/bridge_sweep.rst`.
 
 The DAC core is judged on its own by `signoff run signoff/cdac.toml`. The figures of the DAC core below come from that run at commit 0e51e6b rather than from the clean-clone run: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match of 154 devices (94 live units and 60 dummies) and 23 ports, 145.8 x 80.1 um, and the extracted array's binary weights through the converter's own plate drivers.
 
@@ -198,7 +198,7 @@ Each bench was run once at tt with one thread, on the circuits and decks of comm
 |---|---|---|---|
 | convert | 1 | 228 s | 180 s |
 | wake | 1 | 93 s | 180 s |
-| droop | 1 | 134 s | 180 s |
+| droop | 1 | 134 s (two judged conversions) | 180 s |
 | supply | 1 | 262 s | 600 s |
 | powerdown | 1 | 158 s | 180 s |
 | vcm_loop | 1 | 89 s | none |
@@ -220,4 +220,4 @@ Each bench was run once at tt with one thread, on the circuits and decks of comm
 
 The model's block simulations take about 35 s of model's 37 s and the model itself under 2 s. model runs at each corner and at each of ten mismatch samples, 33 runs in all, so its sampler deck fits 11 holds of a 12-conversion run, which gives the same figures as 23 of 24 within the model's noise (58.25 against 58.23 dB at tt), and its comparator bisection stops at 15 uV. agreement runs at each corner and at its two dies at tt, where its die decks expand the whole converter three more times (about 390 s each in the clean-clone run).
 
-Turning device bypass off and extracting the sampling switch made the whole-converter decks 8 to 38% slower at tt (wake 106 to 114 s with three conversions, agreement 258 to 353 s), and the first clean-clone run on them took 165 CPU-minutes. Each bench over its budget was then cut to the conversions that its rows need. convert runs four conversions in place of eight (both ends of the range and either side of mid-scale), wake two (the first and the settled one, which its deck checks against vcm_ref), droop two judged ones, and supply averages two conversions of its DC input in place of four. convert is still over its budget, like agreement, which needs its six conversions, and both overruns are listed in `signoff/pending`. The supply deck runs at a relative tolerance of 1e-3, which its averaged figures allow. Every whole-converter deck solves with KLU. The smaller decks of the model and the sampler gained nothing from it and keep the default solver, which .noise needs in any case. `.ci/run` prints its own CPU time, children included, which must stay within 150 CPU-minutes so that a two-core machine finishes it well inside CI's 120 minutes.
+Turning device bypass off and extracting the sampling switch made the whole-converter decks 8 to 38% slower at tt (wake 106 to 114 s with three conversions, agreement 258 to 353 s), and the first clean-clone run on them took 165 CPU-minutes. Each bench over its budget was then cut to the conversions that its rows need. convert runs four conversions in place of eight (both ends of the range and either side of mid-scale), wake two (the first and the settled one, which its deck checks against vcm_ref), and supply averages two conversions of its DC input in place of four. Held to two cores, the clean-clone run of 4771f7c then took 4,737 s and 155.0 CPU-minutes, with other runs on the machine's other six cores for its first half hour, so droop now judges one full-scale conversion at code 1015 in place of two, since the mirror conversion at code 8 gave the same figure within 0.003 mV at every corner and seed. The whole has not been run again since that cut, and the overrun is listed in `signoff/pending`. convert is still over its budget, like agreement, which needs its six conversions, and both overruns are listed in `signoff/pending`. The supply deck runs at a relative tolerance of 1e-3, which its averaged figures allow. Every whole-converter deck solves with KLU. The smaller decks of the model and the sampler gained nothing from it and keep the default solver, which .noise needs in any case. `.ci/run` prints its own CPU time, children included, which must stay within 150 CPU-minutes so that a two-core machine finishes it well inside CI's 120 minutes.
