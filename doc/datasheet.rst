@@ -260,7 +260,7 @@ The table below holds every row of the specification at the corners tt (27 C, 1.
 
 SNDR is taken at -1 dBFS and 2011/4096 of the sampling rate. Comparator noise is a .noise estimate of the comparator's integration phase, because ngspice has no periodic noise analysis. It is integrated from 244 Hz, one over a record of 4096 conversions, so that flicker noise is counted, to one over twice the integration time, which ends when the latch's pfets turn on. The model takes that figure. The table also gives the pessimistic figure with the integration ended when the latch's nfets turn on. Offset is untrimmed and is reported without a limit. Gain error is the fitted line's span over the ideal 1024 codes less 1024, and offset error is the fitted line at zero input less the ideal code centre 511.5, both from the eight DC conversions of bench convert.
 
-Every figure in the table and in the plots below comes from the ``signoff run`` of ``make test`` in one ``.ci/run`` on a clean clone of commit 4771f7c, held to two cores, which took 4,737 s and 155.0 CPU-minutes, with device bypass off in every deck. The droop deck has since been cut to the first of its two judged conversions, which gives the same figures. ``make test`` leaves the full report in ``build/signoff/iloburstsar/spec/table.md``.
+Every figure in the table and in the plots below comes from the ``signoff run`` of ``make test`` in one ``.ci/run`` on a clean clone of commit 4771f7c, held to two cores, which took 4,737 s and 155.0 CPU-minutes, with device bypass off in every deck. The droop deck has since been cut to the first of its two judged conversions, which gives the same figures, also in a clean-clone run of a9c5bc8 on 8 cores (1,584 s, 147.0 CPU-minutes). ``make test`` leaves the full report in ``build/signoff/iloburstsar/spec/table.md``.
 
 The model (model/sar_adc_model.sv) runs the very RTL of the logic around a real-number model of the analog blocks. Its parameters come from four block simulations that the model bench makes at each corner and mismatch sample (model/blocks.tcl):
 

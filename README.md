@@ -62,7 +62,7 @@ The release of pd is synchronised to clk by two flip-flops, and the count resume
 
 ## Results
 
-Every figure below comes from the `signoff run` of `make test` in one `.ci/run` on a clean clone of commit 4771f7c, held to two cores by `taskset -c 0,1`, which took 4,737 s and 155.0 CPU-minutes (ss_cold is ss, 1.62 V and -40 C with high resistors and capacitors, ff_hot is ff, 1.98 V and 85 C with low ones). Every deck ran with device bypass off. The droop deck has since been cut to the first of its two judged conversions, which gave the figures below at every corner and seed in single runs of commit 2d7abd8. The transistor rows simulate the schematic blocks with the extracted DAC core and the extracted sampling switches in place of spice/cdac.sp and spice/sample_switch.sp, and the logic is the Verilator model except in supply and powerdown, where it is the synthesised netlist on kit transistors. The model rows come from the real-number model, with parameters from block simulations at the same corner. Over a mismatch set each block simulation draws its own mismatch, so a model sample is not one die. The datasheet, `doc/datasheet.rst`, gives every row of the specification with its min, typical and max, its bench and its source, and the full report is in `build/signoff/iloburstsar/spec/table.md` after `make test`.
+Every figure below comes from the `signoff run` of `make test` in one `.ci/run` on a clean clone of commit 4771f7c, held to two cores by `taskset -c 0,1`, which took 4,737 s and 155.0 CPU-minutes (ss_cold is ss, 1.62 V and -40 C with high resistors and capacitors, ff_hot is ff, 1.98 V and 85 C with low ones). Every deck ran with device bypass off. The droop deck has since been cut to the first of its two judged conversions, which gave the figures below at every corner and seed in single runs of commit 2d7abd8 and in a clean-clone run of a9c5bc8 on 8 cores (1,584 s, 147.0 CPU-minutes). The transistor rows simulate the schematic blocks with the extracted DAC core and the extracted sampling switches in place of spice/cdac.sp and spice/sample_switch.sp, and the logic is the Verilator model except in supply and powerdown, where it is the synthesised netlist on kit transistors. The model rows come from the real-number model, with parameters from block simulations at the same corner. Over a mismatch set each block simulation draws its own mismatch, so a model sample is not one die. The datasheet, `doc/datasheet.rst`, gives every row of the specification with its min, typical and max, its bench and its source, and the full report is in `build/signoff/iloburstsar/spec/table.md` after `make test`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -220,4 +220,4 @@ Each bench was run once at tt with one thread, on the circuits and decks of comm
 
 The model's block simulations take about 35 s of model's 37 s and the model itself under 2 s. model runs at each corner and at each of ten mismatch samples, 33 runs in all, so its sampler deck fits 11 holds of a 12-conversion run, which gives the same figures as 23 of 24 within the model's noise (58.25 against 58.23 dB at tt), and its comparator bisection stops at 15 uV. agreement runs at each corner and at its two dies at tt, where its die decks expand the whole converter three more times (about 390 s each in the clean-clone run).
 
-Turning device bypass off and extracting the sampling switch made the whole-converter decks 8 to 38% slower at tt (wake 106 to 114 s with three conversions, agreement 258 to 353 s), and the first clean-clone run on them took 165 CPU-minutes. Each bench over its budget was then cut to the conversions that its rows need. convert runs four conversions in place of eight (both ends of the range and either side of mid-scale), wake two (the first and the settled one, which its deck checks against vcm_ref), and supply averages two conversions of its DC input in place of four. Held to two cores, the clean-clone run of 4771f7c then took 4,737 s and 155.0 CPU-minutes, with other runs on the machine's other six cores for its first half hour, so droop now judges one full-scale conversion at code 1015 in place of two, since the mirror conversion at code 8 gave the same figure within 0.003 mV at every corner and seed. The whole has not been run again since that cut, and the overrun is listed in `signoff/pending`. convert is still over its budget, like agreement, which needs its six conversions, and both overruns are listed in `signoff/pending`. The supply deck runs at a relative tolerance of 1e-3, which its averaged figures allow. Every whole-converter deck solves with KLU. The smaller decks of the model and the sampler gained nothing from it and keep the default solver, which .noise needs in any case. `.ci/run` prints its own CPU time, children included, which must stay within 150 CPU-minutes so that a two-core machine finishes it well inside CI's 120 minutes.
+Turning device bypass off and extracting the sampling switch made the whole-converter decks 8 to 38% slower at tt (wake 106 to 114 s with three conversions, agreement 258 to 353 s), and the first clean-clone run on them took 165 CPU-minutes. Each bench over its budget was then cut to the conversions that its rows need. convert runs four conversions in place of eight (both ends of the range and either side of mid-scale), wake two (the first and the settled one, which its deck checks against vcm_ref), and supply averages two conversions of its DC input in place of four. Held to two cores, the clean-clone run of 4771f7c then took 4,737 s and 155.0 CPU-minutes, with other runs on the machine's other six cores for its first half hour, so droop now judges one full-scale conversion at code 1015 in place of two, since the mirror conversion at code 8 gave the same figure within 0.003 mV at every corner and seed. A clean-clone run of a9c5bc8 after that cut, on all 8 cores, took 1,584 s and 147.0 CPU-minutes, with the same figures. convert is still over its budget, like agreement, which needs its six conversions, and both overruns are listed in `signoff/pending`. The supply deck runs at a relative tolerance of 1e-3, which its averaged figures allow. Every whole-converter deck solves with KLU. The smaller decks of the model and the sampler gained nothing from it and keep the default solver, which .noise needs in any case. `.ci/run` prints its own CPU time, children included, which must stay within 150 CPU-minutes so that a two-core machine finishes it well inside CI's 120 minutes.
