@@ -334,8 +334,8 @@ dict for {net lane} $lanes {
 }
 
 # Place the capacitor above the lanes and strap its plates down
-set channel_top [expr {[lane_y [expr {[llength $lane_ends] - 1}]] + $lane_width / 2}]
-set cap_y [expr {$channel_top + $cap_clearance + 7.2}]
+set lanes_top [expr {[lane_y [expr {[llength $lane_ends] - 1}]] + $lane_width / 2}]
+set cap_y [expr {$lanes_top + $cap_clearance + 7.2}]
 box values [dbu $cap_x] [dbu $cap_y] [dbu $cap_x] [dbu $cap_y]
 getcell sample_switch_cap child 0 0 parent [dbu $cap_x] [dbu $cap_y]
 select clear
