@@ -1,7 +1,7 @@
 ILOBURSTSAR datasheet
 =====================
 
-ILOBURSTSAR is a 10-bit, 1 MS/s differential SAR ADC hard IP for SKY130, made for sensor readout that wakes on a timer, converts a short burst and sleeps. It reaches full accuracy on the first conversion after power-down, 0.88 us after you release pd. The input is sampled on the top plates of a split capacitive DAC by bootstrapped switches, and the bottom plates use Vcm-based switching. Every plate rests at Vcm, and each bit cycle moves one capacitor per side, one to VREFP and its twin to VREFN, so the reference charge is small and independent of the code. An on-chip Vcm buffer, gated by pd, holds the common mode, and the SAR logic is synthesised onto sky130_fd_sc_hd.
+ILOBURSTSAR is a 10-bit, 1 MS/s differential SAR ADC hard IP for SKY130, made for sensor readout that wakes on a timer, converts a short burst and sleeps. It reaches full accuracy on the first conversion after power-down, 0.88 us after you release pd. The input is sampled on the top plates of a split capacitive DAC by bootstrapped switches, and the bottom plates use Vcm-based switching. Every plate rests at Vcm, and each bit cycle moves one capacitor per side, one to VREFP and its twin to VREFN, so the reference charge is small. An on-chip Vcm buffer, gated by pd, holds the common mode, and the SAR logic is synthesised onto sky130_fd_sc_hd.
 
 Pins
 ----
@@ -21,7 +21,7 @@ Pins
      - References of 1.5 V and 0.3 V, fed through about 50 ohm to 12.6 pF of on-chip decoupling each
    * - vcm_ref
      - in
-     - 0.9 V reference of the Vcm buffer, a gate load only
+     - 0.9 V reference of the Vcm buffer. Drive it from a source of 100 kohm or less, because the buffer pulls a transient charge from the pin when pd is released and the pin recovers it only through its source.
    * - ibias
      - in
      - 5 uA bias current into the pin
@@ -75,7 +75,7 @@ Power-down and wake-up
 
 While pd is high the sequencer is held in reset with every driver on vcm, the comparator is idle, and the Vcm buffer draws nothing but the bias diode's share of the 5 uA at ibias. code keeps the last conversion's value through pd and valid is low, so a code can still be read after pd has risen. Each sampling switch keeps its bootstrap capacitor charged, so the length of the sleep does not matter.
 
-Release pd with clk running. The release is synchronised by two flip-flops and the count resumes at cycle 2, so the first hold falls 0.22 to 0.28 us after release and the first code is valid 0.876 us after release. A wake source in the Vcm buffer charges vcm at release and stops once the loop has taken over, so vcm is within 50 mV of its final value at the first hold. The first code needs no discarding.
+Release pd with clk running. The release is synchronised by two flip-flops and the count resumes at cycle 2, so the first hold falls 0.22 to 0.28 us after release and the first code is valid 0.876 us after release. A wake source in the Vcm buffer charges vcm at release and stops once the loop has taken over, so with vcm_ref driven through 100 kohm, as in every bench, vcm is within 50 mV of its final value at the first hold. Through a source of 1 Mohm it is not. The first code after a release of pd needs no discarding.
 
 .. figure:: wake.png
 
@@ -91,7 +91,7 @@ The figures in this section come from single ``signoff sim`` runs of the benches
 Reset and power-down
 ~~~~~~~~~~~~~~~~~~~~
 
-Hold rst_n low at power-up. It clears every register asynchronously, so code reads 0 and valid is low, and it holds the sequencer in the same state as pd. The sequencer sees the release of rst_n and of pd through the same two synchronising flip-flops.
+At power-up hold rst_n low and pd high, and release pd after rst_n, as for a wake. With pd low at power-up the first code after rst_n rises is wrong, because each sampling switch charges its bootstrap capacitor only in power-down or in hold, so the first track runs with empty capacitors. rst_n clears every register asynchronously, so code reads 0 and valid is low, and it holds the sequencer in the same state as pd. The sequencer sees the release of rst_n and of pd through the same two synchronising flip-flops.
 
 pd resets the sequencer only. valid falls at once and code keeps its value, so a pd during cycle 15 leaves the code that valid announced. A conversion whose tenth decision is already registered when pd rises, that is after the falling edge of cycle 14, still loads its code at the next rising edge, but valid stays low. A pd before that edge abandons the conversion and leaves code unchanged. Only rst_n clears code.
 
@@ -191,7 +191,7 @@ strobe is the high phase of clk, so the comparator must decide within it, and th
      - The latest first valid, release + 15T (logic bench, RTL)
    * - First hold after vcm has woken
      - clk at most 16 MHz
-     - vcm is shown within 50 mV of its final value only from 0.219 us after release (row vcm_first_hold, bench vcm_op, in the clean-clone run of the table), the earliest first hold at 16 MHz, release + 3.5T
+     - vcm is shown within 50 mV of its final value only from 0.219 us after release with vcm_ref driven through 100 kohm (row vcm_first_hold, bench vcm_op, in the clean-clone run of the table), the earliest first hold at 16 MHz, release + 3.5T
    * - Low phase at a 50% duty cycle
      - clk at most 16.7 MHz
      - The low-phase bound above, for conversions that do not follow a wake
@@ -224,7 +224,7 @@ With pd high, a running clock still toggles the clock buffer and the clock pins 
      - 8.1
      - 18.1
 
-The figures come from bench powerdown in the clean-clone run of the electrical table below, on the schematic blocks with the extracted array and switches and the synthesised logic on kit transistors. They include the logic's supply, and the running-clock figure is averaged over 8 cycles. The powerdown bench prints its currents in uA, and the configuration tells signoff so (as_printed), because 0.0025 uA against a 5 uA limit would otherwise look like a missing unit prefix.
+The figures come from bench powerdown in the clean-clone run of the electrical table below, on the schematic blocks with the extracted array and switches and the synthesised logic on kit transistors. They include the logic's supply, and the running-clock figure is averaged over 8 cycles. The standard cells come from the kit's schematic netlists, without junction areas or wiring, so the running-clock figures are lower than the chip will draw. The powerdown bench prints its currents in uA, and the configuration tells signoff so (as_printed), because 0.0025 uA against a 5 uA limit would otherwise look like a missing unit prefix.
 
 Pin capacitance
 ~~~~~~~~~~~~~~~
@@ -296,7 +296,7 @@ The model is held to the transistors on six DC conversions (bench agreement). Th
 Power and area
 --------------
 
-At 1 MS/s and tt the converter draws 51.4 uA from vdd (92 uW at 1.8 V), of which 14.5 uA is the logic, in bench supply with the synthesised logic on kit transistors. The references draw 2.28 uA together and the bias pin 5 uA. In power-down with the clock stopped it draws 0.023 uA at tt, 0.0025 uA at ss_cold and 4.06 uA at ff_hot, and with the clock running 10.0, 8.1 and 18.1 uA (bench powerdown). The Vcm buffer's wake source draws a few hundred microamperes for about 0.2 us after release.
+At 1 MS/s and tt the converter draws 51.4 uA from vdd (92 uW at 1.8 V), of which 14.5 uA is the logic, in bench supply with the synthesised logic on kit transistors. The standard cells come from the kit's schematic netlists, without junction areas or wiring, so the supply current, the logic's share and the running-clock currents below are lower than the chip will draw. With the input at the centre of code 700 the references draw 2.28 uA together, and their charge per conversion varies with the code, because each switched plate's charge depends on its top plate's swing. The bias pin draws 5 uA. In power-down with the clock stopped it draws 0.023 uA at tt, 0.0025 uA at ss_cold and 4.06 uA at ff_hot, and with the clock running 10.0, 8.1 and 18.1 uA (bench powerdown). The Vcm buffer's wake source draws a few hundred microamperes for about 0.2 us after release.
 
 .. list-table::
    :header-rows: 1
@@ -340,6 +340,6 @@ Known limitations
 The items below are measured and open. Each is listed in ``signoff/pending`` with its figures.
 
 * vcm sits up to 8.9 mV from vcm_ref over ten mismatch seeds (bench vcm_op), against the 5 mV of the project's row vcm_offset, which three recorded attempts show out of reach. The droop rows still hold with this offset, at 0.40 mV or less against 1.2 mV.
-* The bootstrap's pass device sees 1.986 V across its oxide at ff_hot for tens of picoseconds at each track start, on the extracted switch in the converter (bench sampler_sine) and alone (bench switch_oxide), 6 mV above the highest supply. Three recorded attempts show the rows sampler_oxide and switch_oxide out of reach with this bootstrap, because in the hold state its charge and pass devices each have one terminal at vdd and one at vss.
+* The bootstrap's pass device sees 1.986 V across its oxide at ff_hot for tens of picoseconds at each track start, on the extracted switch in the converter (bench sampler_sine) and alone (bench switch_oxide), 6 mV above the highest supply. Three recorded attempts show the rows sampler_oxide and switch_oxide out of reach with this bootstrap, because in the hold state its charge and pass devices each have one terminal at vdd and one at vss. No row holds the devices off the boosted node: nodes of the switch's own control overshoot the rails at each track edge, so some gate oxides there also see more than the highest supply, discharge_on for one reaching 2.11 V at ff_hot (bench switch_oxide on the extracted switch, commit 8158248).
 * The comparator's offset sigma is 5.53 to 5.78 mV over 40 seeds at each corner, with 95% intervals that reach 7.43 mV at ff_hot (schematic comparator alone, ``make comparator-mismatch`` at commit e0e146b, recorded in Comparator offset over mismatch). The model bench's ten seeds give 7.3 to 7.7 mV. Its .noise estimate reaches 423 uV rms at ff_hot (503 uV with the window ended at the latch nfets' onset), against design targets of 5 mV and 300 uV. SNDR, DNL and INL hold their rows with both. The offset row is taken without mismatch. Over the mismatch set the converter's offset spans -5.8 to +5.0 LSB (bench model, clean-clone run), nearly all of it the comparator's, so trim it in the system if you need a smaller one.
 * The Vcm buffer's wake source peaks at 286 to 467 uA over ten seeds, against a design target of 150 uA. Allow for it in the supply's decoupling.

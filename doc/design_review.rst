@@ -207,3 +207,8 @@ The findings R1 to R8 came from working concrete failing cases through the archi
      - CI past its limit, and nothing lands
      - .ci/run prints its own CPU time, children included, and the whole run stays within 150 CPU-minutes. convert, over its 180 s budget with eight conversions, keeps the four that its line fit needs (both ends of the range and either side of mid-scale), since the agreement holds an LSB-array carry on transistors at every corner. The first clean-clone run with the sampling switch extracted took 165 CPU-minutes, so wake keeps two conversions (the first and the settled one, which its deck checks against vcm_ref), supply averages two conversions of its DC input in place of four, the model's sampler fits 11 holds in place of 23 and its comparator bisection stops at 15 uV in place of 1 uV. Held to two cores (taskset -c 0,1), the clean-clone run of 4771f7c then took 4,737 s and 155.0 CPU-minutes, with other runs on the machine's other six cores for its first half hour, so droop was cut to one judged conversion, which gives the same figures (0.3512, 0.3248 and 0.3903 mV at tt, ss_cold and ff_hot) in about a third less time. A clean-clone run of a9c5bc8 after that cut, on 8 cores, took 1,584 s and 147.0 CPU-minutes with the same figures; the two-core run is to be repeated when the last block is drawn.
      - The CPU time that .ci/run prints, and each bench's CPU time in the README.
+   * - R40
+     - The user guide omitted vcm_ref's source limit and pd at power-up, gave supply currents without cell parasitics, called the reference charge code-independent and ignored control-node overshoot.
+     - Misleads a user
+     - Stated in the datasheet and README.
+     - None: documents only.

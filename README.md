@@ -28,7 +28,7 @@ vin_n --100R-- sample_switch --- top_n ---+   inn    | + SR latch |             
 |---|---|---|
 | vin_p, vin_n | in | Differential input, 0.9 V common mode, driven through 100 ohm per side |
 | vrefp, vrefn | in | References, 1.5 V and 0.3 V, fed through 50 ohm to 12.6 pF on chip each |
-| vcm_ref | in | 0.9 V reference for the Vcm buffer, gate load only |
+| vcm_ref | in | 0.9 V reference for the Vcm buffer, from a source of 100 kohm or less, because the buffer pulls a transient charge from the pin when pd is released |
 | ibias | in | 5 uA bias current into the pin |
 | pd | in | Power-down, active high, asynchronous; it resets the sequencer only, and its release is synchronised to clk |
 | rst_n | in | Power-on reset, active low, asynchronous; it clears every register, code included |
@@ -54,15 +54,15 @@ A conversion takes 16 cycles of the 16 MHz clock, one sample a microsecond. Cycl
 
 ### Power-down
 
-Hold rst_n low at power-up. It clears every register, so code reads 0 and valid is low.
+At power-up hold rst_n low and pd high, and release pd after rst_n, as for a wake. rst_n clears every register, so code reads 0 and valid is low. With pd low at power-up the first code after rst_n rises is wrong, because each sampling switch charges its bootstrap capacitor only in power-down or in hold.
 
-While pd is high the sequencer is held in reset, with valid and strobe low, every driver on vcm and sample high. Every current of the Vcm buffer is off except the bias diode, which keeps the 5 uA of the ibias pin on its path to vss, and vcm is pulled to vss. Each sampling switch holds its bootstrap capacitor in its charge phase, so the capacitor is full at the first track whatever the length of the sleep. Meanwhile a small device keeps the top plate near the input, and the bridge reset stays closed. The comparator is dynamic and draws nothing with strobe low. code keeps its last value through pd, so a code announced by valid can still be read after pd rises. A conversion whose tenth decision is registered when pd rises (after the falling edge of cycle 14) still loads its code at the next rising edge, with valid low. Stop the clock in power-down to reach the power-down current, because a running clock draws about 10 uA at tt in the clock buffer and the flip-flops.
+While pd is high the sequencer is held in reset, with valid and strobe low, every driver on vcm and sample high. Every current of the Vcm buffer is off except the bias diode, which keeps the 5 uA of the ibias pin on its path to vss, and vcm is pulled to vss. Each sampling switch holds its bootstrap capacitor in its charge phase, so the capacitor is full at the first track whatever the length of the sleep. Meanwhile a small device keeps the top plate near the input, and the bridge reset stays closed. The comparator is dynamic and draws nothing with strobe low. code keeps its last value through pd, so a code announced by valid can still be read after pd rises. A conversion whose tenth decision is registered when pd rises (after the falling edge of cycle 14) still loads its code at the next rising edge, with valid low. Stop the clock in power-down to reach the power-down current, because a running clock draws at least 10 uA at tt in the clock buffer and the flip-flops: bench powerdown takes the standard cells from the kit's schematic netlists, without junction areas or wiring.
 
-The release of pd is synchronised to clk by two flip-flops, and the count resumes at cycle 2, so the first hold falls 0.22 to 0.28 us after release and the first code is valid about 0.88 us after release. The Vcm buffer's wake source charges vcm at release and stops once the loop has taken over, so vcm is within 50 mV of its final value at the earliest first hold. Keep the clock running through the release, because the synchroniser and the count need its edges. The datasheet's section Digital interface gives the output delays, the capture edge, the release latency over every phase, the clock range, the minimum pd pulse and the pin capacitances.
+The release of pd is synchronised to clk by two flip-flops, and the count resumes at cycle 2, so the first hold falls 0.22 to 0.28 us after release and the first code is valid about 0.88 us after release. The Vcm buffer's wake source charges vcm at release and stops once the loop has taken over, so with vcm_ref driven through 100 kohm, as in every bench, vcm is within 50 mV of its final value at the earliest first hold. Through a source of 1 Mohm it is not. Keep the clock running through the release, because the synchroniser and the count need its edges. The datasheet's section Digital interface gives the output delays, the capture edge, the release latency over every phase, the clock range, the minimum pd pulse and the pin capacitances.
 
 ## Results
 
-Every figure below comes from the `signoff run` of `make test` in one `.ci/run` on a clean clone of commit 4771f7c, held to two cores by `taskset -c 0,1`, which took 4,737 s and 155.0 CPU-minutes (ss_cold is ss, 1.62 V and -40 C with high resistors and capacitors, ff_hot is ff, 1.98 V and 85 C with low ones). Every deck ran with device bypass off. The droop deck has since been cut to the first of its two judged conversions, which gave the figures below at every corner and seed in single runs of commit 2d7abd8 and in a clean-clone run of a9c5bc8 on 8 cores (1,584 s, 147.0 CPU-minutes). The transistor rows simulate the schematic blocks with the extracted DAC core and the extracted sampling switches in place of spice/cdac.sp and spice/sample_switch.sp, and the logic is the Verilator model except in supply and powerdown, where it is the synthesised netlist on kit transistors. The model rows come from the real-number model, with parameters from block simulations at the same corner. Over a mismatch set each block simulation draws its own mismatch, so a model sample is not one die. The datasheet, `doc/datasheet.rst`, gives every row of the specification with its min, typical and max, its bench and its source, and the full report is in `build/signoff/iloburstsar/spec/table.md` after `make test`.
+Every figure below comes from the `signoff run` of `make test` in one `.ci/run` on a clean clone of commit 4771f7c, held to two cores by `taskset -c 0,1`, which took 4,737 s and 155.0 CPU-minutes (ss_cold is ss, 1.62 V and -40 C with high resistors and capacitors, ff_hot is ff, 1.98 V and 85 C with low ones). Every deck ran with device bypass off. The droop deck has since been cut to the first of its two judged conversions, which gave the figures below at every corner and seed in single runs of commit 2d7abd8 and in a clean-clone run of a9c5bc8 on 8 cores (1,584 s, 147.0 CPU-minutes). The transistor rows simulate the schematic blocks with the extracted DAC core and the extracted sampling switches in place of spice/cdac.sp and spice/sample_switch.sp, and the logic is the Verilator model except in supply and powerdown, where it is the synthesised netlist on kit transistors. Those standard cells come from the kit's schematic netlists, without junction areas or wiring, so the supply current and the running-clock power-down current are lower than the chip will draw. The model rows come from the real-number model, with parameters from block simulations at the same corner. Over a mismatch set each block simulation draws its own mismatch, so a model sample is not one die. The datasheet, `doc/datasheet.rst`, gives every row of the specification with its min, typical and max, its bench and its source, and the full report is in `build/signoff/iloburstsar/spec/table.md` after `make test`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
